@@ -1,0 +1,15 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {holds the floating word line at ground, minimum} 0 -120 0 0 0.2 0.2 {}
+C {ipin.sym} -600 -400 0 0 {name=p1 lab=CLAMP}
+C {iopin.sym} -600 -360 0 0 {name=p2 lab=WL}
+C {iopin.sym} -600 -320 0 0 {name=p3 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=WL}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=CLAMP}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}

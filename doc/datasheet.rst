@@ -1,0 +1,93 @@
+colwear datasheet
+=================
+
+colwear is a 16-word by 16-bit single-port 6T SRAM hard macro in SKY130 with a read-current monitor on every column. It runs from one supply of 1.62 to 1.98 V at -40 to 125 C and is clocked at 50 MHz.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1
+     - 1.62 to 1.98 V. The array is on VDD, the periphery on VDDP behind the header.
+   * - EN
+     - in
+     - 1
+     - High powers the periphery. Low is power-down, in which the array keeps its data.
+   * - READY
+     - out
+     - 1
+     - Rises a fixed delay after EN, once VDDP and the bitlines have settled. Falls at once with EN.
+   * - CLK
+     - in
+     - 1
+     - Inputs are registered on the rising edge. An access runs in the high phase.
+   * - A
+     - in
+     - 4
+     - Word address. The address register holds while the registered TM is high, so a new word is taken only after TM has fallen.
+   * - WE
+     - in
+     - 1
+     - Write when high, read when low.
+   * - D
+     - in
+     - 16
+     - Write data.
+   * - Q
+     - out
+     - 16
+     - Read data. Holds until the next read. Undefined after power-up until the first read.
+   * - TM
+     - in
+     - 1
+     - Test mode. The addressed word line stays on, precharge is handed to the one-shot of each column, and no access takes place.
+   * - MCAP
+     - in
+     - 1
+     - Switches the monitor capacitance onto the bitlines in test mode.
+   * - MON
+     - out
+     - 16
+     - Column oscillation divided by 16, counted from the level sensor. Held low while test mode is off.
+
+Operation
+---------
+
+A read registers the address on the rising edge of CLK. The word lines and the write drivers are enabled only after a replica of the address register and decoder has settled, so the previous row never turns on. The selected word line rises, SAE fires from a replica word line, and the sense amplifier's latch drives Q. When CLK falls the word line falls and the bitlines precharge. A write drives the bitlines from the registered D under the same enable.
+
+WE, TM and MCAP are cleared while READY is low. An access-enable flop, also cleared while READY is low, samples READY on the rising edge of CLK and alone enables the word lines, the write drivers and SAE. The word-line clamps are held by the always-on NAND of READY and the access enable. An access registered before the access enable is set does nothing.
+
+In test mode the precharge of every column is released and the addressed word line stays on. The selected cell discharges one bitline of each column. A Schmitt trigger on each bitline and a NAND form the level sensor, which fires the one-shot, and the pulse recharges both bitlines through the column precharge. The one-shot also fires on test-mode entry and fires again while the sensor still reports a low bitline. The divider counts rising edges of the sensor, one for each discharge, so a re-fired pulse is never counted. The monitor capacitors are held at VDDP by a weak pMOS while switched off. The first cycle after TM falls only precharges. Writing 0 and then 1 into the measured word measures both halves of every cell.
+
+Circuit
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Implementation
+   * - Bitcell
+     - Access 0.42/0.5, pull-down 1.26/0.5 (cell ratio 3), pull-up pMOS 0.42/0.5.
+   * - Precharge
+     - Two 36 um precharge pMOS and a 12 um equalizer, on while PREB or the one-shot pulse is low.
+   * - Write driver
+     - Two series nMOS a bitline with cross-coupled pMOS keepers that are cut off while WEN is low.
+   * - Sense amplifier
+     - Latch type with an input pair of 1/0.5 behind pMOS isolation devices, and a NAND output latch.
+   * - Monitor capacitor
+     - Stacked MIM (cap_mim_m3_1 with cap_mim_m3_2), 15 x 15 um each, 0.92 pF a bitline, behind a transmission gate.
+   * - Level sensor
+     - A low-Vt Schmitt trigger per bitline into a NAND.
+   * - Divider
+     - Four static toggle flip-flops, reset while test mode is off.
+   * - Header
+     - High-Vt pMOS from VDD to VDDP.

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before design by readers who had no part in it, working concrete cases at the worst corner by hand. Nothing was simulated in the review. Each finding below is fixed in the architecture, and the last column names the bench or run that covers it. A bench named here is run by ``signoff run signoff/colwear.toml`` unless the row says otherwise.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The address reaches the decoder about 0.9 ns after CLK rises while the high phase already enables the word lines, so the previous row is on for 0.3 to 0.6 ns and a write of word 2 after word 1 also writes word 1.
+     - high
+     - WLEN enables the word lines and the write driver only after a replica of the register and decode path has settled.
+     - function (pattern in address order, neighbouring words complementary), read (``wl_prev_peak_v``, limit 0.2 V by inspection).
+   * - R2
+     - After power-up a switched-off monitor capacitor floats near 0 V, so the first test-mode entry shares the bitlines down to about 0.3 V and the loop stops with both cell sides in write conditions.
+     - high
+     - A weak pMOS holds each capacitor at VDDP while it is switched off, and the one-shot fires again while the sensor still reports a low bitline.
+     - startup (capacitors at 0 V), function (starts with empty capacitors and reads the word back after test mode).
+   * - R3
+     - The kit's sf corner has fast nMOS and slow pMOS, the reverse of the usual naming, so the first corner list tested read stability and writing at their easiest skews.
+     - medium
+     - Corners are sf_hot (read stability) and fs_cold (writing and SAE tracking).
+     - snm and function at sf_hot and fs_cold. The crossing of snm at sf, 125 C, 1.98 V is not run yet.
+   * - R4
+     - A lower word line is not a threshold shift. With mobmod 0 the mobility term moves differently, so the proxy reads about 1.5 points low against a 3 % row.
+     - medium
+     - Benches alter the conducting access device's delvto to its drawn value plus the shift.
+     - sensitivity and separation print ``vth_shift_mv``, the threshold change of the shifted device.
+   * - R5
+     - MON first toggles after 8 periods, so a function run that waits for MON at slow corners takes 320 ns a half on top of the pattern.
+     - medium
+     - Oscillation is judged on the level sensor of every column, and the period is at most 16 ns at ss_cold.
+     - function counts sensor edges of every column with 0 and with 1 stored.
+   * - L1
+     - READY is not tied to CLK, so a high phase that spans READY raises a word line onto low bitlines and a write registered before READY lands.
+     - high
+     - WE, TM and MCAP are cleared while READY is low. An access-enable flop samples READY on CLK and alone enables word lines, write driver and SAE.
+     - wakeup (CLK parked high, a write registered before READY, every word read back). The phase sweep is not run yet.
+   * - L2
+     - On the edge that clears TM one bitline of each column can be anywhere above the sensor threshold, so a read of another word is wrong in most columns and can flip a cell.
+     - high
+     - The first cycle after TM falls only precharges.
+     - function reads another word on the edge that ends test mode, then both words again.
+   * - L3
+     - With both bitlines high at entry the first pulse waits a full discharge, so start-up takes two periods.
+     - medium
+     - The one-shot also fires on the rising edge of the registered test mode.
+     - startup from both bitlines high, one bitline low and empty capacitors.
+   * - L4
+     - The sequencer ignores READY, so START before READY leaves words unwritten and EN falling mid-window flags every later word.
+     - medium
+     - START waits for READY, and READY falling while busy sets ABORTED without changing WEAK.
+     - logic bench, not built yet.
+   * - L5
+     - ff at -40 C and 1.98 V is 15 % faster than ff_hot, so a 4 ns floor set at ff_hot leaves MON's half period short of 1.5 CLK periods.
+     - low
+     - The 4 ns period floor is set at ff, -40 C, 1.98 V.
+     - Crossing run of the column at that corner, not run yet.
+   * - B1
+     - The macro in test mode resolves 16 out-of-step oscillators, so a function run with 40 ns periods takes 30 minutes a corner.
+     - high
+     - Sensor edges instead of MON in function, a period of at most 16 ns at ss_cold, cells set by .ic in separation, faults on column benches.
+     - doc/verification.rst keeps the CPU time of every bench.
+   * - B2
+     - After a power-down with TM left set, the loop is dead and the held word line meets low bitlines at READY, which writes the word.
+     - high
+     - Covered by the L1 fix. The registered TM is also gated by the access enable.
+     - wakeup with TM and MCAP forced to 1 over bitlines at 0 V, reading every word back.
+   * - B3
+     - A Schmitt threshold sigma of 25 mV spreads the period by 1.8 % between columns, more than a 100 mV cell moves a count.
+     - medium
+     - Spread between columns budgeted at 1 % (threshold sigma at most 8 mV).
+     - Mismatch run of the sensor threshold and one-shot width, and the logic bench with per-column offsets, not built yet.
+   * - B4
+     - At ss_cold the register, decode and word-line stages take 1.9 ns, so an SAE sized from the first budget fires on a half-risen word line.
+     - medium
+     - Budget rebuilt from the kit's delays (3.7 ns). SAE tracks a replica word line.
+     - read prints ``wl50_ns``, ``split_at_sae_mv`` and ``access_ns`` at every corner.
+   * - B5
+     - ff at -40 C and 1.98 V is 30 % faster than ff_hot, and holding 4 ns there needs 0.4 to 0.7 pF a bitline.
+     - medium
+     - Capacitance sized at that corner, as stacked MIM over the cell strip.
+     - Crossing run at that corner, not run yet. The column area is not drawn yet.
+
+Second reading of the control and monitor
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The access-enable flop is on VDDP, so it powers up at random. With CLK parked high at wake-up no edge samples READY, and a flop that comes up set releases the clamps and opens a row onto bitlines near 0 V.
+     - high
+     - The access-enable flop is cleared asynchronously while READY is low, and the word-line clamps are held by the always-on NAND of READY and the access enable.
+     - wakeup with CLK parked high over bitlines at 0 V, reading every word back.
+   * - S2
+     - A divider clocked by the one-shot counts re-fired pulses, so a column whose pulse is slightly short counts twice as fast and a weak cell in it is never flagged.
+     - high
+     - The divider is clocked by the level sensor, which rises once a discharge. Start-up and the function check count sensor edges after the bitlines have recovered.
+     - startup (``start_ns`` from the first sensor edge after recovery), function (sensor edges per column).
+   * - S3
+     - A host that steps A while TM stays high connects a new row to a partly discharged bitline, with no precharge in between.
+     - high
+     - The address register holds while the registered TM is high, so a new word needs TM to fall first.
+     - function steps the address during test mode and reads the stepped-to word after.

@@ -1,0 +1,40 @@
+.subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB WEN SAE D TMEN MEN MENB Q MON VDD VDDP VSS
+
+* cells, word 0 nearest the periphery
+xr0 bl blb WL0 VDD VSS bitcell
+xr1 bl blb WL1 VDD VSS bitcell
+xr2 bl blb WL2 VDD VSS bitcell
+xr3 bl blb WL3 VDD VSS bitcell
+xr4 bl blb WL4 VDD VSS bitcell
+xr5 bl blb WL5 VDD VSS bitcell
+xr6 bl blb WL6 VDD VSS bitcell
+xr7 bl blb WL7 VDD VSS bitcell
+xr8 bl blb WL8 VDD VSS bitcell
+xr9 bl blb WL9 VDD VSS bitcell
+xr10 bl blb WL10 VDD VSS bitcell
+xr11 bl blb WL11 VDD VSS bitcell
+xr12 bl blb WL12 VDD VSS bitcell
+xr13 bl blb WL13 VDD VSS bitcell
+xr14 bl blb WL14 VDD VSS bitcell
+xr15 bl blb WL15 VDD VSS bitcell
+
+* metal 2 over 16 cells of 3 um pitch, 48 um at 0.2 fF/um
+cwbl bl VSS 10f
+cwblb blb VSS 10f
+
+xpre PREB pulseb bl blb VDDP VSS precharge
+xwd WEN D bl blb VDDP VSS write_driver
+xsa SAE bl blb Q VDDP VSS sense_amp
+
+* monitor
+xmc MEN MENB bl VDDP VSS monitor_cap
+xmcb MEN MENB blb VDDP VSS monitor_cap
+xls bl blb s VDDP VSS level_sensor
+xos s TMEN pulseb VDDP VSS one_shot
+
+* divider counts sensor edges, so a re-fired pulse is not counted
+xd0 s TMEN m0 VDDP VSS tff
+xd1 m0 TMEN m1 VDDP VSS tff
+xd2 m1 TMEN m2 VDDP VSS tff
+xd3 m2 TMEN MON VDDP VSS tff
+.ends column
