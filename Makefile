@@ -3,6 +3,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CONFIG := signoff/colwear.toml
 BENCH ?= function
+# a macro run takes about 4.9 GB, so at most four run at once
+JOBS ?= 4
 CORNER ?= tt
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
@@ -27,7 +29,7 @@ block:
 	scripts/blocksim.sh benches/block/$(BENCH).sp $(CORNER)
 
 signoff: netlists
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 test:
 	python3 -m pytest -q tests
@@ -40,7 +42,8 @@ benches:
 
 # tests, then every configuration through signoff, then the open items
 check: netlists
+	python3 scripts/gen_benches.py --out build/benches
 	python3 -m pytest -q tests
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || status=1; done; \
+	  signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status

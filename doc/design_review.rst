@@ -19,7 +19,7 @@ Plan review
      - The address reaches the decoder about 0.9 ns after CLK rises while the high phase already enables the word lines, so the previous row is on for 0.3 to 0.6 ns and a write of word 2 after word 1 also writes word 1.
      - high
      - WLEN enables the word lines and the write driver only after a replica of the register and decode path has settled.
-     - function (pattern in address order, neighbouring words complementary), read (``wl_prev_peak_v``, limit 0.2 V by inspection).
+     - function (pattern in address order, neighbouring words complementary), read prints ``wl_prev_peak_v`` (2.3 mV at ss_cold against 0.2 V, read from the log, not a sign-off row).
    * - R2
      - After power-up a switched-off monitor capacitor floats near 0 V, so the first test-mode entry shares the bitlines down to about 0.3 V and the loop stops with both cell sides in write conditions.
      - high
@@ -107,7 +107,7 @@ Second reading of the control and monitor
      - The access-enable flop is on VDDP, so it powers up at random. With CLK parked high at wake-up no edge samples READY, and a flop that comes up set releases the clamps and opens a row onto bitlines near 0 V.
      - high
      - The access-enable flop is cleared asynchronously while READY is low, and the word-line clamps are held by the always-on NAND of READY and the access enable.
-     - wakeup with CLK parked high over bitlines at 0 V, reading every word back.
+     - wakeup with CLK parked high across READY over bitlines at 0 V, reading every word back. The block bench benches/block/control_tb.sp forces the flop to 1 with READY low and CLK parked high, outside sign-off.
    * - S2
      - A divider clocked by the one-shot counts re-fired pulses, so a column whose pulse is slightly short counts twice as fast and a weak cell in it is never flagged.
      - high

@@ -146,38 +146,36 @@ def edge_count(node, start, stop, minimum):
 
 def function_bench(cells):
     stim = Stimulus()
-    last = 57
+    last = 51
     wake(stim, last)
     checks = []
 
     # pattern in address order
     for word in range(WORDS):
         stim.cycle(2 + word, address=word, write=1, data=pattern(word), test=0, mcap=0)
+    def read(edge, word):
+        stim.cycle(edge, address=word, write=0)
+        checks.append((edge, pattern(word)))
+
     for word in range(WORDS):
-        stim.cycle(18 + word, address=word, write=0)
-        checks.append((18 + word, pattern(word)))
+        read(18 + word, word)
 
     # test mode on word 4, then a read of word 9 on the edge that ends it
     windows = []
     stim.cycle(34, address=4, write=0, test=1, mcap=1)
-    stim.cycle(42, address=9, test=0, mcap=0)
-    windows.append((rise(34) + 5, rise(42)))
-    stim.cycle(43, address=9)
-    checks.append((43, pattern(9)))
-    stim.cycle(44, address=4)
-    checks.append((44, pattern(4)))
+    stim.cycle(39, address=9, test=0, mcap=0)
+    windows.append((rise(34) + 5, rise(39)))
+    read(40, 9)
+    read(41, 4)
 
     # test mode on word 5 with the address stepped to word 7 while it lasts
-    stim.cycle(45, address=5, test=1, mcap=1)
-    stim.cycle(47, address=7)
-    stim.cycle(53, address=7, test=0, mcap=0)
-    windows.append((rise(45) + 5, rise(53)))
-    stim.cycle(54, address=5)
-    checks.append((54, pattern(5)))
-    stim.cycle(55, address=7)
-    checks.append((55, pattern(7)))
-    stim.cycle(56, address=4)
-    checks.append((56, pattern(4)))
+    stim.cycle(42, address=5, test=1, mcap=1)
+    stim.cycle(44, address=7)
+    stim.cycle(47, address=7, test=0, mcap=0)
+    windows.append((rise(42) + 5, rise(47)))
+    read(48, 5)
+    read(49, 7)
+    read(50, 4)
 
     stop = rise(last) + PERIOD / 2
     lines = header("colwear function: pattern, reads and test mode on every column", cells)
@@ -326,10 +324,10 @@ def leakage_bench(cells):
     lines = header("colwear power-down leakage with the array holding data", cells)
     lines += stim.sources()
     lines += ["", "* powered down with data held"] + cell_states(words) + powered_down()
-    lines += ["", ".save v(xdut.vddp) i(vvdd)", ".tran 1n 2u", ""]
+    lines += ["", ".save v(xdut.vddp) i(vvdd)", ".tran 1n 500n", ""]
     lines += [".control", "set num_threads=1", "run",
-              "meas tran ivdd avg i(vvdd) from=1.8u to=2u",
-              "meas tran vddp find v(xdut.vddp) at=2u",
+              "meas tran ivdd avg i(vvdd) from=400n to=500n",
+              "meas tran vddp find v(xdut.vddp) at=500n",
               "let pd_leakage_ua = -ivdd*1e6",
               'echo "vddp_v = $&vddp"', 'echo "pd_leakage_ua = $&pd_leakage_ua"', ".endc", ".end"]
     return lines

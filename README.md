@@ -21,7 +21,21 @@ The array stays on VDD. Control, decoder and columns run on VDDP behind the head
 
 Every figure below is from the schematic (xschem leaf cells with junction areas, SPICE above them, estimated wire loads), simulated in ngspice 45 through `signoff run signoff/colwear.toml`. Limits are the specification's.
 
-RESULTS_TABLE
+| Row (limit) | Worst figure | Where | Status |
+|---|---|---|---|
+| function_tt, failures (0) | 0 wrong bits, 0 silent columns | tt | met |
+| function, failures (0) | 0 | all five corners | met |
+| read_access, CLK to Q (at most 5 ns) | 2.90 ns | ss_cold | met on the schematic; the extracted column is not drawn yet |
+| read_snm, mean minus 3 sigma at 1.62 V (at least 60 mV) | 323.9 mV | sf_hot, 30 samples | met |
+| monitor_sensitivity, drop for 50 mV (at least 3 %) | 5.02 % | ff_hot | met on the column bench, whose VDDP is stiffer than the macro's |
+| separation (at least 3 sigma) | 3.87 sigma | fs_cold, 10 samples a corner | met on the column bench, whose VDDP is stiffer than the macro's |
+| wakeup, EN to first correct read (at most 50 ns) | 37.7 ns | ss_cold | met, every word read back |
+| pd_leakage (at most 40 uA) | 1.20 uA | ff_hot | met |
+| active_power at 50 MHz (at most 0.5 mW) | 0.73 mW | tt | not met, listed in signoff/pending |
+| monitor_startup (at most 50 ns) | 13.7 ns | sf_hot, three entry states | met |
+| model_agreement, logic and flow rows | none | | not built yet, listed in signoff/pending |
+
+Beside these the read bench gives a word-line 50 % time of 1.47 ns, a split of 461 mV at SAE and a previous-row word-line peak of 2.3 mV at ss_cold. The sensitivity bench reads a threshold change of 50.0 mV on the shifted device at every corner. In the macro at tt the sixteen columns pulsing together sag VDDP to 1.26 V in test mode, which the column benches do not see (listed as monitor_supply).
 
 Open items are listed in [signoff/pending](signoff/pending), which CI prints.
 
