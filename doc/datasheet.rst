@@ -91,3 +91,50 @@ Circuit
      - Four static toggle flip-flops, reset while test mode is off.
    * - Header
      - High-Vt pMOS from VDD to VDDP.
+
+Timing and power
+----------------
+
+Figures are from the schematic, in the sign-off run of ``signoff/colwear.toml`` unless marked as a block bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - CLK to Q, read (ns)
+     - 1.85
+     - 2.90
+     - 1.51
+     - 2.17
+     - 2.33
+   * - CLK to selected word line 50 % (ns)
+     - 0.98
+     - 1.47
+     - 0.79
+     - 1.14
+     - 1.21
+   * - Bitline split at SAE (mV)
+     - 323
+     - 461
+     - 225
+     - 213
+     - 384
+   * - Monitor period, one column on a stiff VDDP (ns)
+     - 9.93
+     - 11.67
+     - 7.50
+     - 12.79
+     - 10.95
+   * - Frequency drop for a 50 mV access shift (%)
+     - 6.36
+     - 8.16
+     - 5.02
+     - 6.52
+     - 8.43
+
+Wake-up from EN to the first correct read is 37.7 ns at ss_cold with the worst CLK phase. READY follows EN by 15.8 ns at ss_cold and 11.1 ns at tt (block bench aon_tb). Power-down current is 1.20 uA at ff_hot, and active power at 50 MHz with alternating reads and writes is 0.73 mW at tt, over the 0.5 mW limit.
