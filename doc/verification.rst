@@ -74,7 +74,7 @@ The benches in ``benches/block/`` check one block group on its own (``make block
 CPU time
 --------
 
-CPU time of one run on this machine, from the sign-off run with four simulations at once (each ngspice run is single-threaded). The whole sign-off took 68 minutes of wall time for about 236 minutes of simulation, which is over the 30 minutes that CI aims at. The macro benches need about 4.9 GB each, which sets the limit of four at once.
+CPU time of one run on this machine, from the sign-off run with four simulations at once (each ngspice run is single-threaded). The whole sign-off took 68 to 71 minutes of wall time (two runs) for about 236 minutes of simulation, which is over the 30 minutes that CI aims at. The macro benches need about 4.9 GB each, which sets the limit of four at once.
 
 .. list-table::
    :header-rows: 1
