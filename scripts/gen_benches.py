@@ -117,10 +117,11 @@ def header(title, cells):
 
 
 def read_checks(checks):
-    """Control lines that count wrong bits of Q, sampled just before the next CLK edge."""
+    """Control lines that count wrong bits of Q, sampled just before the next CLK edge.
+    Each check is the read's CLK edge time in ns and the word it must return."""
     lines = []
-    for edge, value in checks:
-        sample = rise(edge + 1) - 1.0
+    for clock, value in checks:
+        sample = clock + PERIOD - 1.0
         for bit in range(BITS):
             expected = (value >> bit) & 1
             lines.append(f"meas tran qs find v(q{bit}) at={sample:g}n")
@@ -153,9 +154,10 @@ def function_bench(cells):
     # pattern in address order
     for word in range(WORDS):
         stim.cycle(2 + word, address=word, write=1, data=pattern(word), test=0, mcap=0)
+
     def read(edge, word):
         stim.cycle(edge, address=word, write=0)
-        checks.append((edge, pattern(word)))
+        checks.append((rise(edge), pattern(word)))
 
     for word in range(WORDS):
         read(18 + word, word)
@@ -237,7 +239,7 @@ def read_bench(cells):
         lines += [f"let wl50 = (wlup{edge} - clk{edge})*1e9", f"let splitmv = abs(split{edge})*1000",
                   f"let peak = wlpeak{edge}", 'echo "wl_prev_peak_v = $&peak"', 'echo "wl50_ns = $&wl50"',
                   'echo "split_at_sae_mv = $&splitmv"']
-    lines += read_checks([(5, 0x0000), (6, 0xFFFF)])
+    lines += read_checks([(rise(5), 0x0000), (rise(6), 0xFFFF)])
     lines += ["let access_ns = access*1e9", "if wrong > 0", "  let access_ns = 1000", "end",
               'echo "wrong_bits = $&wrong"', 'echo "access_ns = $&access_ns"', ".endc", ".end"]
     return lines
@@ -306,13 +308,7 @@ def wakeup_bench(cells, first_edge):
     for bit in range(BITS):
         lines += crossing(f"q{bit}", (words[0] >> bit) & 1, 2.0, second + PERIOD - 1, f"tq{bit}")
         lines.append(f"let ready_read = (tq{bit} gt ready_read) ? tq{bit} : ready_read")
-    wrong_lines = []
-    for edge_time, value in checks[1:]:
-        sample = edge_time + PERIOD - 1
-        for bit in range(BITS):
-            wrong_lines.append(f"meas tran qs find v(q{bit}) at={sample:g}n")
-            wrong_lines.append(f"let wrong = wrong + ((qs gt half) ne {(value >> bit) & 1})")
-    lines += wrong_lines
+    lines += read_checks(checks[1:])
     lines += ["let wakeup_ns = (ready_read - ten)*1e9", "if wrong > 0", "  let wakeup_ns = 1000", "end",
               'echo "wrong_bits = $&wrong"', 'echo "wakeup_ns = $&wakeup_ns"', ".endc", ".end"]
     return lines

@@ -38,7 +38,7 @@ def test_function_checks_every_bit_of_every_read():
 
 
 def test_read_check_expects_the_written_bit():
-    lines = gen_benches.read_checks([(5, 0x0001)])
+    lines = gen_benches.read_checks([(gen_benches.rise(5), 0x0001)])
     assert "let wrong = wrong + ((qs gt half) ne 1)" in lines[1]
     assert "let wrong = wrong + ((qs gt half) ne 0)" in lines[3]
     sample = float(re.search(r"at=([\d.]+)n", lines[0]).group(1))
