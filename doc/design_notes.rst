@@ -68,3 +68,6 @@ Threshold read on an undefined operating point
 
 Supply sag in test mode (open)
    In the function bench at tt every recharge pulse pulls VDDP from 1.77 V down to about 1.26 V, because the 16 columns draw their refill current together through the 80 um header, which was sized for wake-up and the average read current. The bitlines and monitor capacitors then only reach about 1.3 V, the columns lock to one another, and the sensor period in the macro is about 5.2 ns against 9.9 ns for one column fed from a stiff VDDP (sensitivity bench). The column benches feed VDDP through 2 ohm, which holds for one column but not for sixteen pulsing together, so their figures are optimistic for the macro. The fix, a header sized for the summed refill current with decoupling on VDDP, is not made yet and the case stands in ``signoff/pending``.
+
+Wake-up run voided by expected misses
+   The first sign-off run of the wake-up bench gave no figure. A Q bit that powers up at the value it will read never crosses mid-rail, so its ``meas ... LAST`` finds nothing and keeps -1 by design, and sign-off voids a run whose figure rests on a failed measure. The sixteen crossing measures are now listed in the bench's ``may_fail``, and the run gives 37.7 ns.
