@@ -1,9 +1,14 @@
 * colwear monitor sensitivity to a 50 mV access threshold shift
 .include $ROOT/build/cells/bitcell.spice
+.include $ROOT/build/cells/inv.spice
+.include $ROOT/build/cells/inv4.spice
+.include $ROOT/build/cells/inv16.spice
+.include $ROOT/build/cells/nand2.spice
 .include $ROOT/build/cells/level_sensor.spice
 .include $ROOT/build/cells/monitor_cap.spice
 .include $ROOT/build/cells/one_shot.spice
 .include $ROOT/build/cells/precharge.spice
+.include $ROOT/build/cells/refill.spice
 .include $ROOT/build/cells/sense_amp.spice
 .include $ROOT/build/cells/tff.spice
 .include $ROOT/build/cells/write_driver.spice
@@ -14,18 +19,18 @@ vvdd vdd 0 {vdd}
 * header on-resistance estimate
 rvddp vdd vddp 2
 
-* periphery held in test mode: no precharge, no write, no sense
+* periphery held in test mode: no precharge, no write, no sense, mask bit set
 vpreb preb_s 0 {vdd}
 rpreb preb_s preb 200
 vwen wen_s 0 0
 rwen wen_s wen 200
 vsae sae_s 0 0
 rsae sae_s sae 200
-vd d_s 0 0
+vd d_s 0 {vdd}
 rd d_s d 200
 
 * the other 15 columns on each word line: 120 fF, word line driver 200 ohm
-xdut wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 preb wen sae d tmen men menb q mon vdd vddp 0 column
+xdut wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 preb wen sae d tmen men q mon vdd vddp 0 column
 vwl0 wl0_s 0 0
 rwl0 wl0_s wl0 200
 cwl0 wl0 0 120f
@@ -35,7 +40,7 @@ cwl1 wl1 0 120f
 vwl2 wl2_s 0 0
 rwl2 wl2_s wl2 200
 cwl2 wl2 0 120f
-vwl3 wl3_s 0 pwl(0 0 2n 0 2n+0.1n {vdd})
+vwl3 wl3_s 0 pwl(0 0 2n 0 2.1n {vdd})
 rwl3 wl3_s wl3 200
 cwl3 wl3 0 120f
 vwl4 wl4_s 0 0
@@ -78,8 +83,6 @@ vtmen tmen_s 0 pwl(0 0 2n 0 2.1n {vdd})
 rtmen tmen_s tmen 200
 vmen men_s 0 pwl(0 0 2n 0 2.1n {vdd})
 rmen men_s men 200
-vmenb menb_s 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
-rmenb menb_s menb 200
 cq q 0 10f
 xmonff 0 mon 0 0 vdd vdd monq sky130_fd_sc_hd__dfxtp_1
 .ic v(xdut.xr0.q)={0*vdd} v(xdut.xr0.qb)={1*vdd} v(xdut.xr1.q)={0*vdd} v(xdut.xr1.qb)={1*vdd} v(xdut.xr2.q)={0*vdd} v(xdut.xr2.qb)={1*vdd} v(xdut.xr3.q)={0*vdd} v(xdut.xr3.qb)={1*vdd}
@@ -92,9 +95,9 @@ xmonff 0 mon 0 0 vdd vdd monq sky130_fd_sc_hd__dfxtp_1
 .nodeset v(xdut.xr12.q)={0*vdd} v(xdut.xr12.qb)={1*vdd} v(xdut.xr13.q)={0*vdd} v(xdut.xr13.qb)={1*vdd} v(xdut.xr14.q)={0*vdd} v(xdut.xr14.qb)={1*vdd} v(xdut.xr15.q)={0*vdd} v(xdut.xr15.qb)={1*vdd}
 .ic v(xdut.bl)={vdd} v(xdut.blb)={vdd}
 
-.options klu
+.options klu bypass=1
 .save v(vdd) v(xdut.s)
-.tran 0.05n 120n
+.tran 0.05n 170n
 
 .control
 set num_threads=1
@@ -118,7 +121,7 @@ alter vpreb dc = $supply
 alter @m.xdut.xr3.xm1.msky130_fd_pr__nfet_01v8[delvto] = $old
 
 * as drawn
-tran 0.05n 120n
+tran 0.05n 170n
 let half = v(vdd)[0]/2
 meas tran ta when v(xdut.s)=half rise=3
 meas tran tb when v(xdut.s)=half rise=8
@@ -129,7 +132,7 @@ echo "period_ns = $&period_ns"
 
 * shifted
 alter @m.xdut.xr3.xm1.msky130_fd_pr__nfet_01v8[delvto] = $old + 0.05
-tran 0.05n 120n
+tran 0.05n 170n
 let half = v(vdd)[0]/2
 meas tran ta when v(xdut.s)=half rise=3
 meas tran tb when v(xdut.s)=half rise=8

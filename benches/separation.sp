@@ -1,9 +1,14 @@
 * colwear separation of a cell with a 100 mV access shift from the healthy cells of its column
 .include $ROOT/build/cells/bitcell.spice
+.include $ROOT/build/cells/inv.spice
+.include $ROOT/build/cells/inv4.spice
+.include $ROOT/build/cells/inv16.spice
+.include $ROOT/build/cells/nand2.spice
 .include $ROOT/build/cells/level_sensor.spice
 .include $ROOT/build/cells/monitor_cap.spice
 .include $ROOT/build/cells/one_shot.spice
 .include $ROOT/build/cells/precharge.spice
+.include $ROOT/build/cells/refill.spice
 .include $ROOT/build/cells/sense_amp.spice
 .include $ROOT/build/cells/tff.spice
 .include $ROOT/build/cells/write_driver.spice
@@ -14,72 +19,71 @@ vvdd vdd 0 {vdd}
 * header on-resistance estimate
 rvddp vdd vddp 2
 
-* periphery held in test mode: no precharge, no write, no sense
+* periphery held in test mode: no precharge, no write, no sense, mask bit set
 vpreb preb_s 0 {vdd}
 rpreb preb_s preb 200
 vwen wen_s 0 0
 rwen wen_s wen 200
 vsae sae_s 0 0
 rsae sae_s sae 200
-vd d_s 0 0
+vd d_s 0 {vdd}
 rd d_s d 200
 
 * the other 15 columns on each word line: 120 fF, word line driver 200 ohm
-xdut wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 preb wen sae d tmen men menb q mon vdd vddp 0 column
-vwl0 wl0_s 0 dc 0
+* each word line in turn for 45 ns while the loop runs
+xdut wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 preb wen sae d tmen men q mon vdd vddp 0 column
+vwl0 wl0_s 0 pwl(0 0 2n 0 2.1n {vdd} 47n {vdd} 47.1n 0)
 rwl0 wl0_s wl0 200
 cwl0 wl0 0 120f
-vwl1 wl1_s 0 dc 0
+vwl1 wl1_s 0 pwl(0 0 47n 0 47.1n {vdd} 92n {vdd} 92.1n 0)
 rwl1 wl1_s wl1 200
 cwl1 wl1 0 120f
-vwl2 wl2_s 0 dc 0
+vwl2 wl2_s 0 pwl(0 0 92n 0 92.1n {vdd} 137n {vdd} 137.1n 0)
 rwl2 wl2_s wl2 200
 cwl2 wl2 0 120f
-vwl3 wl3_s 0 dc 0
+vwl3 wl3_s 0 pwl(0 0 137n 0 137.1n {vdd} 182n {vdd} 182.1n 0)
 rwl3 wl3_s wl3 200
 cwl3 wl3 0 120f
-vwl4 wl4_s 0 dc 0
+vwl4 wl4_s 0 pwl(0 0 182n 0 182.1n {vdd} 227n {vdd} 227.1n 0)
 rwl4 wl4_s wl4 200
 cwl4 wl4 0 120f
-vwl5 wl5_s 0 dc 0
+vwl5 wl5_s 0 pwl(0 0 227n 0 227.1n {vdd} 272n {vdd} 272.1n 0)
 rwl5 wl5_s wl5 200
 cwl5 wl5 0 120f
-vwl6 wl6_s 0 dc 0
+vwl6 wl6_s 0 pwl(0 0 272n 0 272.1n {vdd} 317n {vdd} 317.1n 0)
 rwl6 wl6_s wl6 200
 cwl6 wl6 0 120f
-vwl7 wl7_s 0 dc 0
+vwl7 wl7_s 0 pwl(0 0 317n 0 317.1n {vdd} 362n {vdd} 362.1n 0)
 rwl7 wl7_s wl7 200
 cwl7 wl7 0 120f
-vwl8 wl8_s 0 dc 0
+vwl8 wl8_s 0 pwl(0 0 362n 0 362.1n {vdd} 407n {vdd} 407.1n 0)
 rwl8 wl8_s wl8 200
 cwl8 wl8 0 120f
-vwl9 wl9_s 0 dc 0
+vwl9 wl9_s 0 pwl(0 0 407n 0 407.1n {vdd} 452n {vdd} 452.1n 0)
 rwl9 wl9_s wl9 200
 cwl9 wl9 0 120f
-vwl10 wl10_s 0 dc 0
+vwl10 wl10_s 0 pwl(0 0 452n 0 452.1n {vdd} 497n {vdd} 497.1n 0)
 rwl10 wl10_s wl10 200
 cwl10 wl10 0 120f
-vwl11 wl11_s 0 dc 0
+vwl11 wl11_s 0 pwl(0 0 497n 0 497.1n {vdd} 542n {vdd} 542.1n 0)
 rwl11 wl11_s wl11 200
 cwl11 wl11 0 120f
-vwl12 wl12_s 0 dc 0
+vwl12 wl12_s 0 pwl(0 0 542n 0 542.1n {vdd} 587n {vdd} 587.1n 0)
 rwl12 wl12_s wl12 200
 cwl12 wl12 0 120f
-vwl13 wl13_s 0 dc 0
+vwl13 wl13_s 0 pwl(0 0 587n 0 587.1n {vdd} 632n {vdd} 632.1n 0)
 rwl13 wl13_s wl13 200
 cwl13 wl13 0 120f
-vwl14 wl14_s 0 dc 0
+vwl14 wl14_s 0 pwl(0 0 632n 0 632.1n {vdd} 677n {vdd} 677.1n 0)
 rwl14 wl14_s wl14 200
 cwl14 wl14 0 120f
-vwl15 wl15_s 0 dc 0
+vwl15 wl15_s 0 pwl(0 0 677n 0 677.1n {vdd} 722n {vdd} 722.1n 0)
 rwl15 wl15_s wl15 200
 cwl15 wl15 0 120f
 vtmen tmen_s 0 pwl(0 0 2n 0 2.1n {vdd})
 rtmen tmen_s tmen 200
 vmen men_s 0 pwl(0 0 2n 0 2.1n {vdd})
 rmen men_s men 200
-vmenb menb_s 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
-rmenb menb_s menb 200
 cq q 0 10f
 xmonff 0 mon 0 0 vdd vdd monq sky130_fd_sc_hd__dfxtp_1
 
@@ -94,9 +98,9 @@ xmonff 0 mon 0 0 vdd vdd monq sky130_fd_sc_hd__dfxtp_1
 .nodeset v(xdut.xr12.q)={0*vdd} v(xdut.xr12.qb)={1*vdd} v(xdut.xr13.q)={0*vdd} v(xdut.xr13.qb)={1*vdd} v(xdut.xr14.q)={0*vdd} v(xdut.xr14.qb)={1*vdd} v(xdut.xr15.q)={0*vdd} v(xdut.xr15.qb)={1*vdd}
 .ic v(xdut.bl)={vdd} v(xdut.blb)={vdd}
 
-.options klu
+.options klu bypass=1
 .save v(vdd) v(xdut.s)
-.tran 0.05n 110n
+.tran 0.05n 723n
 
 .control
 set num_threads=1
@@ -119,18 +123,21 @@ echo "vth_shift_mv = $&vth_shift_mv"
 alter vpreb dc = $supply
 echo "shifted_word = 7"
 
-* each word in turn, the shifted one included
+* one transient, each word measured over the first whole period after its word line rises
+tran 0.1n 723n
+let half = v(vdd)[0]/2
+let slot = 0
 foreach word 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach other 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    alter vwl$other dc = 0
+  let begin = 2e-9 + slot*45e-9
+  let end = begin + 45e-9
+  meas tran ta when v(xdut.s)=half rise=1 from=$&begin
+  meas tran tb when v(xdut.s)=half rise=2 from=$&begin
+  let period_ns = (tb - ta)*1e9
+  if tb gt end
+    let period_ns = -1
   end
-  alter vwl$word dc = $supply
-  tran 0.05n 110n
-  let half = v(vdd)[0]/2
-  meas tran ta when v(xdut.s)=half rise=2
-  meas tran tb when v(xdut.s)=half rise=5
-  let period_ns = (tb - ta)/3*1e9
   echo "cell_period_ns $word = $&period_ns"
+  let slot = slot + 1
 end
 .endc
 .end

@@ -1,9 +1,14 @@
 * colwear monitor start-up from three entry states
 .include $ROOT/build/cells/bitcell.spice
+.include $ROOT/build/cells/inv.spice
+.include $ROOT/build/cells/inv4.spice
+.include $ROOT/build/cells/inv16.spice
+.include $ROOT/build/cells/nand2.spice
 .include $ROOT/build/cells/level_sensor.spice
 .include $ROOT/build/cells/monitor_cap.spice
 .include $ROOT/build/cells/one_shot.spice
 .include $ROOT/build/cells/precharge.spice
+.include $ROOT/build/cells/refill.spice
 .include $ROOT/build/cells/sense_amp.spice
 .include $ROOT/build/cells/tff.spice
 .include $ROOT/build/cells/write_driver.spice
@@ -14,20 +19,20 @@ vvdd vdd 0 {vdd}
 * header on-resistance estimate
 rvddp vdd vddp 2
 
-* periphery held in test mode: no precharge, no write, no sense
+* periphery held in test mode: no precharge, no write, no sense, mask bit set
 vpreb preb_s 0 {vdd}
 rpreb preb_s preb 200
 vwen wen_s 0 0
 rwen wen_s wen 200
 vsae sae_s 0 0
 rsae sae_s sae 200
-vd d_s 0 0
+vd d_s 0 {vdd}
 rd d_s d 200
 
 * the other 15 columns on each word line: 120 fF, word line driver 200 ohm
 
 * both bitlines high
-xhigh h_wl0 h_wl1 h_wl2 h_wl3 h_wl4 h_wl5 h_wl6 h_wl7 h_wl8 h_wl9 h_wl10 h_wl11 h_wl12 h_wl13 h_wl14 h_wl15 preb wen sae d h_tmen h_men h_menb h_q h_mon vdd vddp 0 column
+xhigh h_wl0 h_wl1 h_wl2 h_wl3 h_wl4 h_wl5 h_wl6 h_wl7 h_wl8 h_wl9 h_wl10 h_wl11 h_wl12 h_wl13 h_wl14 h_wl15 preb wen sae d h_tmen h_men h_q h_mon vdd vddp 0 column
 vh_wl0 h_wl0_s 0 0
 rh_wl0 h_wl0_s h_wl0 200
 ch_wl0 h_wl0 0 120f
@@ -37,7 +42,7 @@ ch_wl1 h_wl1 0 120f
 vh_wl2 h_wl2_s 0 0
 rh_wl2 h_wl2_s h_wl2 200
 ch_wl2 h_wl2 0 120f
-vh_wl3 h_wl3_s 0 pwl(0 0 2n 0 2n+0.1n {vdd})
+vh_wl3 h_wl3_s 0 pwl(0 0 2n 0 2.1n {vdd})
 rh_wl3 h_wl3_s h_wl3 200
 ch_wl3 h_wl3 0 120f
 vh_wl4 h_wl4_s 0 0
@@ -80,8 +85,6 @@ vh_tmen h_tmen_s 0 pwl(0 0 2n 0 2.1n {vdd})
 rh_tmen h_tmen_s h_tmen 200
 vh_men h_men_s 0 pwl(0 0 2n 0 2.1n {vdd})
 rh_men h_men_s h_men 200
-vh_menb h_menb_s 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
-rh_menb h_menb_s h_menb 200
 ch_q h_q 0 10f
 xh_monff 0 h_mon 0 0 vdd vdd h_monq sky130_fd_sc_hd__dfxtp_1
 .ic v(xhigh.xr0.q)={0*vdd} v(xhigh.xr0.qb)={1*vdd} v(xhigh.xr1.q)={0*vdd} v(xhigh.xr1.qb)={1*vdd} v(xhigh.xr2.q)={0*vdd} v(xhigh.xr2.qb)={1*vdd} v(xhigh.xr3.q)={0*vdd} v(xhigh.xr3.qb)={1*vdd}
@@ -90,7 +93,7 @@ xh_monff 0 h_mon 0 0 vdd vdd h_monq sky130_fd_sc_hd__dfxtp_1
 .ic v(xhigh.xr12.q)={0*vdd} v(xhigh.xr12.qb)={1*vdd} v(xhigh.xr13.q)={0*vdd} v(xhigh.xr13.qb)={1*vdd} v(xhigh.xr14.q)={0*vdd} v(xhigh.xr14.qb)={1*vdd} v(xhigh.xr15.q)={0*vdd} v(xhigh.xr15.qb)={1*vdd}
 
 * bitline left low by a write of 0
-xlow l_wl0 l_wl1 l_wl2 l_wl3 l_wl4 l_wl5 l_wl6 l_wl7 l_wl8 l_wl9 l_wl10 l_wl11 l_wl12 l_wl13 l_wl14 l_wl15 preb wen sae d l_tmen l_men l_menb l_q l_mon vdd vddp 0 column
+xlow l_wl0 l_wl1 l_wl2 l_wl3 l_wl4 l_wl5 l_wl6 l_wl7 l_wl8 l_wl9 l_wl10 l_wl11 l_wl12 l_wl13 l_wl14 l_wl15 preb wen sae d l_tmen l_men l_q l_mon vdd vddp 0 column
 vl_wl0 l_wl0_s 0 0
 rl_wl0 l_wl0_s l_wl0 200
 cl_wl0 l_wl0 0 120f
@@ -100,7 +103,7 @@ cl_wl1 l_wl1 0 120f
 vl_wl2 l_wl2_s 0 0
 rl_wl2 l_wl2_s l_wl2 200
 cl_wl2 l_wl2 0 120f
-vl_wl3 l_wl3_s 0 pwl(0 0 2n 0 2n+0.1n {vdd})
+vl_wl3 l_wl3_s 0 pwl(0 0 2n 0 2.1n {vdd})
 rl_wl3 l_wl3_s l_wl3 200
 cl_wl3 l_wl3 0 120f
 vl_wl4 l_wl4_s 0 0
@@ -143,8 +146,6 @@ vl_tmen l_tmen_s 0 pwl(0 0 2n 0 2.1n {vdd})
 rl_tmen l_tmen_s l_tmen 200
 vl_men l_men_s 0 pwl(0 0 2n 0 2.1n {vdd})
 rl_men l_men_s l_men 200
-vl_menb l_menb_s 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
-rl_menb l_menb_s l_menb 200
 cl_q l_q 0 10f
 xl_monff 0 l_mon 0 0 vdd vdd l_monq sky130_fd_sc_hd__dfxtp_1
 .ic v(xlow.xr0.q)={0*vdd} v(xlow.xr0.qb)={1*vdd} v(xlow.xr1.q)={0*vdd} v(xlow.xr1.qb)={1*vdd} v(xlow.xr2.q)={0*vdd} v(xlow.xr2.qb)={1*vdd} v(xlow.xr3.q)={0*vdd} v(xlow.xr3.qb)={1*vdd}
@@ -153,7 +154,7 @@ xl_monff 0 l_mon 0 0 vdd vdd l_monq sky130_fd_sc_hd__dfxtp_1
 .ic v(xlow.xr12.q)={0*vdd} v(xlow.xr12.qb)={1*vdd} v(xlow.xr13.q)={0*vdd} v(xlow.xr13.qb)={1*vdd} v(xlow.xr14.q)={0*vdd} v(xlow.xr14.qb)={1*vdd} v(xlow.xr15.q)={0*vdd} v(xlow.xr15.qb)={1*vdd}
 
 * monitor capacitors at 0 V
-xempty e_wl0 e_wl1 e_wl2 e_wl3 e_wl4 e_wl5 e_wl6 e_wl7 e_wl8 e_wl9 e_wl10 e_wl11 e_wl12 e_wl13 e_wl14 e_wl15 preb wen sae d e_tmen e_men e_menb e_q e_mon vdd vddp 0 column
+xempty e_wl0 e_wl1 e_wl2 e_wl3 e_wl4 e_wl5 e_wl6 e_wl7 e_wl8 e_wl9 e_wl10 e_wl11 e_wl12 e_wl13 e_wl14 e_wl15 preb wen sae d e_tmen e_men e_q e_mon vdd vddp 0 column
 ve_wl0 e_wl0_s 0 0
 re_wl0 e_wl0_s e_wl0 200
 ce_wl0 e_wl0 0 120f
@@ -163,7 +164,7 @@ ce_wl1 e_wl1 0 120f
 ve_wl2 e_wl2_s 0 0
 re_wl2 e_wl2_s e_wl2 200
 ce_wl2 e_wl2 0 120f
-ve_wl3 e_wl3_s 0 pwl(0 0 2n 0 2n+0.1n {vdd})
+ve_wl3 e_wl3_s 0 pwl(0 0 2n 0 2.1n {vdd})
 re_wl3 e_wl3_s e_wl3 200
 ce_wl3 e_wl3 0 120f
 ve_wl4 e_wl4_s 0 0
@@ -206,8 +207,6 @@ ve_tmen e_tmen_s 0 pwl(0 0 2n 0 2.1n {vdd})
 re_tmen e_tmen_s e_tmen 200
 ve_men e_men_s 0 pwl(0 0 2n 0 2.1n {vdd})
 re_men e_men_s e_men 200
-ve_menb e_menb_s 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
-re_menb e_menb_s e_menb 200
 ce_q e_q 0 10f
 xe_monff 0 e_mon 0 0 vdd vdd e_monq sky130_fd_sc_hd__dfxtp_1
 .ic v(xempty.xr0.q)={0*vdd} v(xempty.xr0.qb)={1*vdd} v(xempty.xr1.q)={0*vdd} v(xempty.xr1.qb)={1*vdd} v(xempty.xr2.q)={0*vdd} v(xempty.xr2.qb)={1*vdd} v(xempty.xr3.q)={0*vdd} v(xempty.xr3.qb)={1*vdd}
@@ -218,7 +217,7 @@ xe_monff 0 e_mon 0 0 vdd vdd e_monq sky130_fd_sc_hd__dfxtp_1
 .ic v(xlow.bl)=0 v(xlow.blb)={vdd} v(xlow.xmc.ctop)={vdd} v(xlow.xmcb.ctop)={vdd}
 .ic v(xempty.bl)={vdd} v(xempty.blb)={vdd} v(xempty.xmc.ctop)=0 v(xempty.xmcb.ctop)=0
 
-.options klu
+.options klu bypass=1
 .save v(vdd) v(h_tmen) v(xhigh.s) v(xlow.s) v(xempty.s)
 .tran 0.05n 100n
 

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {wide, the refill current of the cap flows through it} 60 -60 0 0 0.2 0.2 {}
-T {weak hold at VDDP while disconnected} 660 -60 0 0 0.2 0.2 {}
-T {15 x 15 um stacked pair, 0.92 pF, ctop on the shielded middle plate} 960 -60 0 0 0.2 0.2 {}
+T {fills the cap by READY at ss_cold, holds it at VDDP while off} 660 -60 0 0 0.2 0.2 {}
+T {gate capacitance, 0.92 pF in inversion, 2 um fingers keep the channel fast} 960 -60 0 0 0.2 0.2 {}
 C {ipin.sym} -1200 -960 0 0 {name=p1 lab=MEN}
 C {ipin.sym} -1200 -920 0 0 {name=p2 lab=MENB}
 C {iopin.sym} -1200 -880 0 0 {name=p3 lab=BL}
@@ -22,14 +22,13 @@ C {lab_pin.sym} 320 -30 2 0 {name=l5 lab=ctop}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=MENB}
 C {lab_pin.sym} 320 30 2 0 {name=l7 lab=BL}
 C {lab_pin.sym} 320 0 2 0 {name=l8 lab=VDDP}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 2 0 {name=l9 lab=VDDP}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=MEN}
 C {lab_pin.sym} 620 30 2 0 {name=l11 lab=ctop}
 C {lab_pin.sym} 620 0 2 0 {name=l12 lab=VDDP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C1 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-C {lab_pin.sym} 900 -30 2 0 {name=l13 lab=ctop}
-C {lab_pin.sym} 900 30 2 0 {name=l14 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 1200 0 0 0 {name=C2 model=cap_mim_m3_2 W=15 L=15 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -30 2 0 {name=l15 lab=VSS}
-C {lab_pin.sym} 1200 30 2 0 {name=l16 lab=ctop}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=2 W=60 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -30 2 0 {name=l13 lab=VSS}
+C {lab_pin.sym} 880 0 0 0 {name=l14 lab=ctop}
+C {lab_pin.sym} 920 30 2 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 920 0 2 0 {name=l16 lab=VSS}

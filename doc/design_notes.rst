@@ -40,7 +40,16 @@ Needless re-fire
    S falls just after the pulse ends, which risked a second pulse on every discharge. A weak pull-down on the last delay stage stretches the gap so that S falls first.
 
 Monitor capacitance above the plan
-   With the sensor and one-shot delays as built, the recharge stays under 15 % of the period only with 0.92 pF a bitline, above the 0.4 to 0.7 pF of the plan. The capacitor is a stacked pair of 15 x 15 um MIM layers.
+   With the sensor and one-shot delays as built, the recharge stays under 15 % of the period only with 0.92 pF a bitline, above the 0.4 to 0.7 pF of the plan. The first cut used a stacked pair of 15 x 15 um MIM layers, which is wider than a column and breaks the kit's capm.6 and capm.10 once shaped to the pitch. The capacitor is now nMOS gate capacitance (60/2 in 15 fingers, 7.7 fF per um2 at 1.1 V), whose 2 um fingers keep the channel resistance well below the refill time.
+
+Precharge sized for the refill
+   The first cut refilled the bitlines through its precharge (36 um a bitline and a 12 um equalizer), which PREB switched on every access. The precharge cell alone drew 0.50 pJ a cycle at tt and active power was 0.73 mW. The array precharge is now 1.5 um a bitline with a 0.84 um equalizer (0.041 pJ a cycle, benches/block/precharge_energy.sp at tt), and a separate refill cell with the 36 um pMOS is driven by the one-shot alone.
+
+Columns locked through the header
+   With all 16 loops running, VDDP sagged from 1.77 V to 1.26 V at tt and the columns locked at 5.2 ns. The D register now loads on the edge that registers TM, and only the columns whose mask bit is 1 switch in their capacitors and run. The others keep their array precharge on through IDLEB. One column alone dips VDDP by 55 mV at tt and runs at its own period.
+
+Loop slower once drawn
+   The extracted column oscillates at 12.8 ns at tt against 9.7 ns for the schematic, and at 14.6 ns against 10.8 ns at ss_cold. The column is 578 um tall, and the sensor output (50 fF), the refill gate (51 fF), the one-shot's inner nodes (14 to 16 fF each) and the bitlines (63 and 70 fF) carry long wires. The fixed part of the period grew, so the drop for 50 mV is 6.0 % at tt against 6.3 % on the schematic. A shorter periphery with the loop cells side by side is the fix, and is not drawn yet.
 
 Control and always-on
 ---------------------
@@ -66,8 +75,35 @@ Netlist expansion of the kit devices
 Threshold read on an undefined operating point
    The separation bench first read the shifted device's threshold from an operating point. Under mismatch three samples in ten settled the cell in the other state, and the reported shift was -38 or 239 mV instead of 100 mV. The threshold is now read 20 ps into a transient that starts from the cell states, with the precharge on.
 
-Supply sag in test mode (open)
-   In the function bench at tt every recharge pulse pulls VDDP from 1.77 V down to about 1.26 V, because the 16 columns draw their refill current together through the 80 um header, which was sized for wake-up and the average read current. The bitlines and monitor capacitors then only reach about 1.3 V, the columns lock to one another, and the sensor period in the macro is about 5.2 ns against 9.9 ns for one column fed from a stiff VDDP (sensitivity bench). The column benches feed VDDP through 2 ohm, which holds for one column but not for sixteen pulsing together, so their figures are optimistic for the macro. The fix, a header sized for the summed refill current with decoupling on VDDP, is not made yet and the case stands in ``signoff/pending``.
+Supply sag in test mode
+   In the function bench at tt every recharge pulse pulled VDDP from 1.77 V down to about 1.26 V, because the 16 columns drew their refill current together through the 80 um header. A larger header would not have kept the loops apart (design review C3). The test-mode mask runs one column at a time, and the function bench alone still enables all 16 as a check that each one oscillates.
+
+Device paths lost in the extracted column
+   The extracted column is flat and Magic numbers its devices, so the ``alter @m.xdut.xr3.xm1...`` lines of the sensitivity, separation and monitor benches named no device. These benches are now run by ``scripts/run_deck.py``, which finds the shifted access device in the supplied netlist by its nets (gate WL3, drain and source on BL and the cell's Q) and gives inner nets their flat names.
+
+Schematic fault invisible to the extracted column
+   A planted fault that patched only cells/monitor_cap.sch changed the schematic and not the layout, so LVS no longer matched, net names were not carried over and the run stopped on an ``.ic`` line instead of failing the row. The planted keeper fault now patches the schematic and the layout script alike.
+
+Simulation time of the extracted macro
+   The extracted column runs about 1.5 times slower per simulated nanosecond than the schematic. ``.options bypass=1``, which skips devices whose terminal voltages have not moved, cut the read bench from 88 s to 68 s at ss_cold with the same access time to 0.1 ps. The separation bench now measures each word over one whole period after its word line rises in a single transient, which took a sample at ss_cold from 126 s to 47 s with the same separation within 1 %.
 
 Wake-up run voided by expected misses
    The first sign-off run of the wake-up bench gave no figure. A Q bit that powers up at the value it will read never crosses mid-rail, so its ``meas ... LAST`` finds nothing and keeps -1 by design, and sign-off voids a run whose figure rests on a failed measure. The sixteen crossing measures are now listed in the bench's ``may_fail``, and the run gives 37.7 ns.
+
+Column layout
+-------------
+
+Gate contacts beside P+ taps
+   The gate contact strip of an nMOS row sat 0.22 um from the P+ tap row above it, under the 0.235 um that licon.9 and psdm.5a require. A 0.1 um gap now precedes every tap row. The bitcell broke the same rule at its word-line poly contact (0.19 um from the substrate tap), and one cross-coupling contact sat 0.23 um from the pull-up diffusion. The tap strip was cut to 0.32 um and the contact moved down by 0.01 um.
+
+Diffusion too far from a tap
+   With a tap row only every ten device rows, the 15 um capacitor fingers and long nMOS runs broke the 15 um diffusion-to-tap rule (LU.2, LU.3). Tap rows are now placed by distance, at most 8 um of devices apart.
+
+Out of tracks
+   The first floorplan, 14 vertical metal 3 tracks on a 9 um pitch, ran out in the flip-flops and the sense amplifier. Every second flip-flop is now mirrored, the sense amplifier rows are grouped by stage, and the pitch is 10.24 um with 16 tracks.
+
+Long bitlines
+   With the bitline loads spread down the column, the bitlines carried 90 to 100 fF of wiring. Placing every bitline load (precharge, write driver, sense amplifier, level sensor, refill, capacitor switches) next to the array brought them to 63 and 70 fF.
+
+Wire-load capacitors refused by LVS
+   column.spice still held the estimated bitline capacitors, which LVS rejects as ideal elements. They were removed once the drawn wiring was extracted.

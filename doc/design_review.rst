@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who had no part in it, working concrete cases at the worst corner by hand. Nothing was simulated in the review. Each finding below is fixed in the architecture, and the last column names the bench or run that covers it. A bench named here is run by ``signoff run signoff/colwear.toml`` unless the row says otherwise.
+The plan was reviewed before design by readers who had no part in it, working concrete cases at the worst corner on paper. Nothing was simulated in the review. Each finding below is fixed in the architecture, and the last column names the bench or run that covers it. A bench named here is run by ``signoff run signoff/colwear.toml`` unless the row says otherwise.
 
 Plan review
 -----------
@@ -118,3 +118,48 @@ Second reading of the control and monitor
      - high
      - The address register holds while the registered TM is high, so a new word needs TM to fall first.
      - function steps the address during test mode and reads the stepped-to word after.
+
+Review of the first cut
+-----------------------
+
+The first transistor-level cut was read as netlists and waveforms, and its precharge cell was simulated on its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The precharge pMOS (36 um a bitline), the 12 um equalizer and their driver were sized to refill 0.92 pF in one pulse and switched with PREB on every access. The cell alone drew 0.50 pJ a cycle at tt, 0.40 mW for 16 columns, and active power was 0.73 mW.
+     - high
+     - A small array precharge (1.5 um a bitline, 0.84 um equalizer) driven by PREB, and a refill pMOS on each bitline (36 um) driven by the one-shot alone, its gate at VDDP outside test mode.
+     - power at tt. The block bench benches/block/precharge_energy.sp prints the precharge energy a cycle.
+   * - C2
+     - All 16 loops refilled together through the 80 um header, so VDDP sagged from 1.77 V to 1.26 V at tt and the columns locked at 5.2 ns against 9.9 ns alone. A locked column cannot show its own cell.
+     - high
+     - The D register also loads on the edge that registers TM, as a column mask. An enabled column switches in its capacitors and runs its loop. A column that is not enabled keeps its array precharge on and its capacitors held at VDDP.
+     - monitor_macro: one enabled column, its cell shifted by 50 mV in the same deck, drop_pct at least 3 at tt, ss_cold and ff_hot, and vddp_droop_mv.
+   * - C3
+     - A bitline falls about 78 mV a ns at tt, so a dip of VDDP at another loop's refill moves a period by 7 to 12 %, more than a 50 mV shift does. No droop budget keeps shared loops apart.
+     - high
+     - Covered by the C2 fix. All 16 loops run together only as the function check.
+     - monitor_macro. function still enables every column and counts their sensor edges.
+   * - C4
+     - MIM plates shaped to the column pitch break the kit's capm.6 and capm.10, which the sign-off DRC decks do not check.
+     - high
+     - The monitor capacitor is nMOS gate capacitance (nfet_01v8, 60/2 in 15 fingers), so the column has no MIM.
+     - The column layout has no MIM layer. Its DRC and LVS run in ``signoff/column.toml``.
+   * - C5
+     - After power-up the capacitors are near 0 V, and TM may be set on the first edge after READY, before a weak keeper has filled them.
+     - medium
+     - The keeper is 1/0.15, which fills the capacitors while VDDP rises, and only the enabled column switches its capacitors in.
+     - monitor_macro enters test mode on the first edge after READY from capacitors at 0 V and reads the word back after.
+   * - C6
+     - The first cut took 236 simulation-minutes in CI, which does not fit a 2-core machine.
+     - medium
+     - The read bench runs one column in transistors with the other 15 as their input capacitance, the function run is shorter, and the separation run measures two periods a cell.
+     - doc/verification.rst sums the CPU time of every bench of the clean-clone run against 150 minutes.

@@ -1,4 +1,4 @@
-.subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB WEN SAE D TMEN MEN MENB Q MON VDD VDDP VSS
+.subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB WEN SAE D TMEN MEN Q MON VDD VDDP VSS
 
 * cells, word 0 nearest the periphery
 xr0 bl blb WL0 VDD VSS bitcell
@@ -18,23 +18,31 @@ xr13 bl blb WL13 VDD VSS bitcell
 xr14 bl blb WL14 VDD VSS bitcell
 xr15 bl blb WL15 VDD VSS bitcell
 
-* metal 2 over 16 cells of 3 um pitch, 48 um at 0.2 fF/um
-cwbl bl VSS 10f
-cwblb blb VSS 10f
+* test-mode mask, D is registered with TM
+xdi D db VDDP VSS inv
+xtn TMEN D tenb VDDP VSS nand2
+xte tenb ten VDDP VSS inv4
+xid TMEN db idleb VDDP VSS nand2
+xmn MEN D menn VDDP VSS nand2
+xme menn menc VDDP VSS inv4
+xmb1 menn mb1 VDDP VSS inv4
+xmb2 mb1 mencb VDDP VSS inv16
 
-xpre PREB pulseb bl blb VDDP VSS precharge
+* array precharge stays on in an idle column during test mode
+xpre PREB idleb bl blb VDDP VSS precharge
 xwd WEN D bl blb VDDP VSS write_driver
 xsa SAE bl blb Q VDDP VSS sense_amp
 
 * monitor
-xmc MEN MENB bl VDDP VSS monitor_cap
-xmcb MEN MENB blb VDDP VSS monitor_cap
+xmc menc mencb bl VDDP VSS monitor_cap
+xmcb menc mencb blb VDDP VSS monitor_cap
 xls bl blb s VDDP VSS level_sensor
-xos s TMEN pulseb VDDP VSS one_shot
+xos s ten pulseb VDDP VSS one_shot
+xrf pulseb bl blb VDDP VSS refill
 
 * divider counts sensor edges, so a re-fired pulse is not counted
-xd0 s TMEN m0 VDDP VSS tff
-xd1 m0 TMEN m1 VDDP VSS tff
-xd2 m1 TMEN m2 VDDP VSS tff
-xd3 m2 TMEN MON VDDP VSS tff
+xd0 s ten m0 VDDP VSS tff
+xd1 m0 ten m1 VDDP VSS tff
+xd2 m1 ten m2 VDDP VSS tff
+xd3 m2 ten MON VDDP VSS tff
 .ends column

@@ -1,4 +1,4 @@
-.subckt control CLK A0 A1 A2 A3 WE TM MCAP D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 READY AQ0 AQ1 AQ2 AQ3 WLEN PREB WEN SAE TMEN MEN MENB AEN DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 VDDP VSS
+.subckt control CLK A0 A1 A2 A3 WE TM MCAP D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 READY AQ0 AQ1 AQ2 AQ3 WLEN PREB WEN SAE TMEN MEN AEN DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 VDDP VSS
 
 * clock, both phases shared by every flop
 xc1 CLK clkb VDDP VSS inv
@@ -16,11 +16,13 @@ xaq2 am2 ck ckb VDDP AQ2 aqb2 VDDP VSS dffr
 xam3 A3 AQ3 tmq am3 VDDP VSS mux2
 xaq3 am3 ck ckb VDDP AQ3 aqb3 VDDP VSS dffr
 
-* write data, clocked only when WE is up at the edge
-xdgl WE ck ckb wel VDDP VSS dlatch
+* write data and test-mode mask, clocked only when WE or TM is up at the edge
+xdgo WE TM wetmb VDDP VSS nor2
+xdgi wetmb wetm VDDP VSS inv
+xdgl wetm ck ckb wel VDDP VSS dlatch
 xdgn ckb wel dclk VDDP VSS nor2
 xdgb dclk dckb VDDP VSS inv4
-xdgi dclk dclkb VDDP VSS inv
+xdgk dclk dclkb VDDP VSS inv
 xdgc dclkb dck VDDP VSS inv4
 xdq0 D0 dck dckb VDDP DQ0 dqb0 VDDP VSS dffr
 xdq1 D1 dck dckb VDDP DQ1 dqb1 VDDP VSS dffr
@@ -59,8 +61,6 @@ xmnn TMEN mcapq menn VDDP VSS nand2
 xme1 menn me1 VDDP VSS inv
 xme2 me1 me2 VDDP VSS inv4
 xmen me2 MEN VDDP VSS inv16
-xmb1 menn mb1 VDDP VSS inv4
-xmnb mb1 MENB VDDP VSS inv16
 
 * replica of the address path
 * The replica flop loads a 1 and is cleared while CLK is low, except in test mode where it stays set and

@@ -34,7 +34,7 @@ def test_every_source_has_increasing_times():
 def test_function_checks_every_bit_of_every_read():
     lines = gen_benches.function_bench(CELLS)
     samples = [line for line in lines if line.startswith("meas tran qs find")]
-    assert len(samples) == 21 * 16
+    assert len(samples) == (len(gen_benches.PATTERN_WORDS) + 5) * 16
 
 
 def test_read_check_expects_the_written_bit():

@@ -63,7 +63,7 @@ rd13 das d13 100
 rd14 dbs d14 100
 rd15 das d15 100
 
-xc clk a0 a1 a2 a3 we tm mcap d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ready aq0 aq1 aq2 aq3 wlen preb wen sae tmen men menb aen dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 vddc 0 control
+xc clk a0 a1 a2 a3 we tm mcap d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ready aq0 aq1 aq2 aq3 wlen preb wen sae tmen men aen dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 vddc 0 control
 xr aq0 aq1 aq2 aq3 wlen clamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddr 0 rowdec
 xclamp ready aen clamp vdda 0 nand2
 
@@ -85,30 +85,28 @@ cwl13 wl13 0 130f
 cwl14 wl14 0 130f
 cwl15 wl15 0 130f
 
-* column loads at 1.8 fF per um of gate in 16 columns plus 20 fF of wire, from the column leaves
-* PREB 12 um, WEN 4.5 um, SAE 9 um, TMEN 9.3 um, MEN 8.4 um, MENB 36 um a column
-cpreb preb 0 370f
-cwen wen 0 150f
-csae sae 0 280f
-ctmen tmen 0 290f
-cmen men 0 260f
-cmenb menb 0 1.05p
-cdq0 dq0 0 5f
-cdq1 dq1 0 5f
-cdq2 dq2 0 5f
-cdq3 dq3 0 5f
-cdq4 dq4 0 5f
-cdq5 dq5 0 5f
-cdq6 dq6 0 5f
-cdq7 dq7 0 5f
-cdq8 dq8 0 5f
-cdq9 dq9 0 5f
-cdq10 dq10 0 5f
-cdq11 dq11 0 5f
-cdq12 dq12 0 5f
-cdq13 dq13 0 5f
-cdq14 dq14 0 5f
-cdq15 dq15 0 5f
+* column loads, 16 times the input capacitance of benches/block/column_inputs.sp plus 20 fF of wire
+cpreb preb 0 57f
+cwen wen 0 97f
+csae sae 0 191f
+ctmen tmen 0 81f
+cmen men 0 44f
+cdq0 dq0 0 9.5f
+cdq1 dq1 0 9.5f
+cdq2 dq2 0 9.5f
+cdq3 dq3 0 9.5f
+cdq4 dq4 0 9.5f
+cdq5 dq5 0 9.5f
+cdq6 dq6 0 9.5f
+cdq7 dq7 0 9.5f
+cdq8 dq8 0 9.5f
+cdq9 dq9 0 9.5f
+cdq10 dq10 0 9.5f
+cdq11 dq11 0 9.5f
+cdq12 dq12 0 9.5f
+cdq13 dq13 0 9.5f
+cdq14 dq14 0 9.5f
+cdq15 dq15 0 9.5f
 
 * one cell on word 9 storing 0 into 30 fF bitlines, to see the split at SAE
 xcell bl blb wl9 vdda 0 bitcell
