@@ -22,13 +22,13 @@ build/cells/%.spice: cells/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $< >build/cells/$*.log 2>&1
 	@test -s $@ || { cat build/cells/$*.log; exit 1; }
 
-sim: netlists
+sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 block:
 	scripts/blocksim.sh benches/block/$(BENCH).sp $(CORNER)
 
-signoff: netlists
+signoff: netlists layout
 	signoff run -j $(JOBS) $(CONFIG)
 
 test:
@@ -41,9 +41,47 @@ benches:
 	python3 scripts/gen_benches.py
 
 # tests, then every configuration through signoff, then the open items
-check: netlists
+check: netlists layout
 	python3 scripts/gen_benches.py --out build/benches
 	python3 -m pytest -q tests
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# records outside CI, each in its own folder under build/
+PHASES ?= 8
+SWEEP_CORNER ?= ss_cold
+SAMPLES ?= 30
+# simulations at once; the wake-up sweep runs one macro at a time unless SWEEP_FLAGS says --jobs
+RECORD_JOBS ?= 3
+
+.PHONY: crossings wakeup-sweep spread
+
+crossings: netlists
+	python3 scripts/crossings.py --out build/crossings --jobs $(RECORD_JOBS)
+
+wakeup-sweep: netlists
+	python3 scripts/wakeup_sweep.py --out build/sweep --phases $(PHASES) --corner $(SWEEP_CORNER) $(SWEEP_FLAGS)
+
+spread: netlists
+	python3 scripts/spread.py --out build/spread --samples $(SAMPLES) --jobs $(RECORD_JOBS)
+
+# column layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+COLUMN_CELLS = $(shell awk 'tolower($$1) ~ /^x/ {print $$NF}' spice/column.spice | sort -u)
+
+.PHONY: layout layout-png
+
+layout: build/layout/column.gds build/cells/column_flat.spice
+
+build/layout/column.gds: layout/column.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl >build/layout/column.log 2>&1 || { cat build/layout/column.log; exit 1; }
+	@grep -E '^column ' build/layout/column.log
+
+build/cells/column_flat.spice: spice/column.spice $(NETLISTS)
+	cat $(addprefix build/cells/,$(addsuffix .spice,$(COLUMN_CELLS))) $< >$@
+
+layout-png: build/layout/column.gds
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/column.gds doc/column_layout.png

@@ -1,0 +1,744 @@
+drc off
+snap internal
+load column
+
+# column frame
+set pitch 10.24
+set axis [expr {$pitch / 2}]
+set words 16
+set track_pitch 0.64
+set tracks 16
+set track_width 0.34
+set tap_distance 8.0
+set finger_max 3.0
+set pair_gap 0.6
+
+proc u {v} { return [expr {round($v * 200)}] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [u [expr {min($x0, $x1)}]] [u [expr {min($y0, $y1)}]] [u [expr {max($x0, $x1)}]] [u [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc clamp {v lo hi} { return [expr {$v < $lo ? $lo : ($v > $hi ? $hi : $v)}] }
+
+# bitcell
+set cell(access_w) 0.42
+set cell(pull_down_w) 1.26
+set cell(pull_up_w) 0.42
+set cell(l) 0.5
+
+# rows from the bottom: substrate tap, word line, nmos, cross coupling, pmos, well tap
+set cell(n_bottom) 1.25
+set cell(n_top) [expr {$cell(n_bottom) + $cell(pull_down_w)}]
+set cell(p_bottom) [expr {$cell(n_top) + 1.09}]
+set cell(p_top) [expr {$cell(p_bottom) + $cell(pull_up_w)}]
+set cell_height [expr {$cell(p_top) + 0.93}]
+
+proc bitcell {y wl} {
+    global pitch axis cell_height cell
+    set c $axis
+    set h $cell_height
+    set right [expr {$pitch - 0.4}]
+    set l $cell(l)
+    set n0 [expr {$y + $cell(n_bottom)}]
+    set na [expr {$n0 + $cell(access_w)}]
+    set n1 [expr {$y + $cell(n_top)}]
+    set p0 [expr {$y + $cell(p_bottom)}]
+    set p1 [expr {$y + $cell(p_top)}]
+
+    # x from the axis: ground contact, pull-down gate, storage node, access gate, bitline contact
+    set gate0 0.25
+    set gate1 [expr {$gate0 + $l}]
+    set access0 [expr {$gate1 + 0.7}]
+    set access1 [expr {$access0 + $l}]
+    set edge [expr {$access1 + 0.3}]
+    set node0 [expr {$gate1 + 0.21}]
+    set node1 [expr {$node0 + 0.17}]
+    set bit0 [expr {$access1 + 0.07}]
+    set bit1 [expr {$bit0 + 0.17}]
+    set bit [expr {$access1 + 0.155}]
+    set middle [expr {($gate0 + $gate1) / 2.0}]
+
+    rect psubdiff 0.4 [expr {$y + 0.13}] $right [expr {$y + 0.45}]
+    rect psc 0.6 [expr {$y + 0.205}] [expr {$pitch - 0.6}] [expr {$y + 0.375}]
+    rect locali 0.52 [expr {$y + 0.205}] [expr {$pitch - 0.52}] [expr {$y + 0.375}]
+    rect viali [expr {$c - 0.405}] [expr {$y + 0.205}] [expr {$c - 0.235}] [expr {$y + 0.375}]
+    via1 [expr {$c - 0.32}] [expr {$y + 0.29}]
+
+    rect poly 0 [expr {$y + 0.65}] $pitch [expr {$y + 0.90}]
+    rect poly [expr {$c - 3.77}] [expr {$y + 0.62}] [expr {$c - 3.43}] [expr {$y + 0.93}]
+    rect pc [expr {$c - 3.685}] [expr {$y + 0.69}] [expr {$c - 3.515}] [expr {$y + 0.86}]
+    rect locali [expr {$c - 3.765}] [expr {$y + 0.68}] [expr {$c - 3.435}] [expr {$y + 0.87}]
+    rect viali [expr {$c - 3.685}] [expr {$y + 0.69}] [expr {$c - 3.515}] [expr {$y + 0.86}]
+    rect metal1 0 [expr {$y + 0.66}] $pitch [expr {$y + 0.95}]
+    box values [u 0.05] [u [expr {$y + 0.66}]] [u 0.25] [u [expr {$y + 0.95}]]
+    label $wl c metal1
+
+    # access and pull-down devices share one diffusion
+    rect ndiff [expr {$c - $edge}] $n0 [expr {$c + $edge}] $na
+    rect ndiff [expr {$c - $access0 + 0.1}] $n0 [expr {$c + $access0 - 0.1}] $n1
+    rect poly [expr {$c - $gate1}] [expr {$n0 - 0.13}] [expr {$c - $gate0}] [expr {$p1 + 0.13}]
+    rect poly [expr {$c + $gate0}] [expr {$n0 - 0.13}] [expr {$c + $gate1}] [expr {$p1 + 0.13}]
+    rect ndiffc [expr {$c - 0.085}] [expr {$n0 + 0.06}] [expr {$c + 0.085}] [expr {$n1 - 0.06}]
+    rect locali [expr {$c - 0.085}] [expr {$y + 0.205}] [expr {$c + 0.085}] [expr {$n1 + 0.02}]
+    foreach side {-1 1} {
+        rect poly [expr {$c + $side * $access0}] [expr {$y + 0.65}] [expr {$c + $side * $access1}] [expr {$na + 0.13}]
+        rect ndiffc [expr {$c + $side * $node0}] [expr {$n0 + 0.06}] [expr {$c + $side * $node1}] [expr {$n1 - 0.06}]
+        rect locali [expr {$c + $side * $node0}] [expr {$n0 - 0.02}] [expr {$c + $side * $node1}] [expr {$p1 + 0.02}]
+        set x0 [expr {$c + $side * $bit0}]
+        set x1 [expr {$c + $side * $bit1}]
+        rect ndiffc $x0 [expr {$n0 + 0.06}] $x1 [expr {$na - 0.06}]
+        rect locali $x0 [expr {$n0 - 0.02}] $x1 [expr {$na + 0.02}]
+        rect viali $x0 [expr {$n0 + 0.06}] $x1 [expr {$na - 0.06}]
+        set xb [expr {$c + $side * $bit}]
+        rect metal1 [expr {$xb - 0.16}] [expr {$n0 + 0.03}] [expr {$xb + 0.16}] [expr {$na - 0.03}]
+        via1 $xb [expr {($n0 + $na) / 2.0}]
+        rect metal2 [expr {$xb - 0.16}] $y [expr {$xb + 0.16}] [expr {$y + $h}]
+    }
+
+    # cross coupling between the rows
+    set low [expr {$n1 + 0.21}]
+    set high [expr {$p0 - 0.41}]
+    rect pc [expr {$c + $middle - 0.085}] $low [expr {$c + $middle + 0.085}] [expr {$low + 0.17}]
+    rect locali [expr {$c - $node1}] $low [expr {$c + $middle + 0.165}] [expr {$low + 0.17}]
+    rect pc [expr {$c - $middle - 0.085}] $high [expr {$c - $middle + 0.085}] [expr {$high + 0.17}]
+    rect locali [expr {$c - $middle - 0.165}] $high [expr {$c + $node1}] [expr {$high + 0.17}]
+
+    # pull-up devices
+    rect nwell 0 [expr {$n1 + 0.71}] $pitch [expr {$y + $h}]
+    rect pdiff [expr {$c - $gate1 - 0.5}] $p0 [expr {$c + $gate1 + 0.5}] $p1
+    foreach x [list [expr {-$node0}] 0.085 [expr {$node1}]] {
+        rect pdiffc [expr {$c + $x - 0.17}] [expr {$p0 + 0.06}] [expr {$c + $x}] [expr {$p1 - 0.06}]
+    }
+    rect locali [expr {$c - 0.085}] [expr {$p0 - 0.02}] [expr {$c + 0.085}] [expr {$p1 + 0.60}]
+    rect nsubdiff 0.4 [expr {$p1 + 0.31}] $right [expr {$p1 + 0.71}]
+    rect nsc 0.6 [expr {$p1 + 0.43}] [expr {$pitch - 0.6}] [expr {$p1 + 0.60}]
+    rect locali 0.52 [expr {$p1 + 0.43}] [expr {$pitch - 0.52}] [expr {$p1 + 0.60}]
+    rect viali [expr {$c + 0.235}] [expr {$p1 + 0.43}] [expr {$c + 0.405}] [expr {$p1 + 0.60}]
+    via1 [expr {$c + 0.32}] [expr {$p1 + 0.515}]
+
+    rect metal2 [expr {$c - 0.48}] $y [expr {$c - 0.16}] [expr {$y + $h}]
+    rect metal2 [expr {$c + 0.16}] $y [expr {$c + 0.48}] [expr {$y + $h}]
+}
+
+# periphery rows
+set rows {}
+set mirror 0
+
+# drawn fingers need not follow nf: netgen merges parallel devices
+proc fingers {w finger} {
+    set n [expr {max(1, int(ceil($w / $finger - 1e-9)))}]
+    while {abs(round($w / $n * 200) - $w / $n * 200) > 1e-6} { incr n }
+    return $n
+}
+
+proc dev {type w l nf nets {split 1} {finger ""}} {
+    global rows finger_max
+    if {$finger eq ""} { set finger $finger_max }
+    set wr [expr {double($w) / $split}]
+    for {set i 0} {$i < $split} {incr i} {
+        lappend rows [dict create kind dev well [expr {$type eq "nfet" ? "n" : "p"}] \
+            devices [list [list $type $wr $l [fingers $wr $finger] $nets 0]]]
+    }
+}
+
+proc pair {type w l nf left right {split 1} {finger ""}} {
+    global rows finger_max mirror
+    if {$finger eq ""} { set finger $finger_max }
+    if {$mirror} { lassign [list $right $left] left right }
+    set wr [expr {double($w) / $split}]
+    set n [fingers $wr $finger]
+    for {set i 0} {$i < $split} {incr i} {
+        lappend rows [dict create kind pair well [expr {$type eq "nfet" ? "n" : "p"}] \
+            devices [list [list $type $wr $l $n $left 0] [list $type $wr $l $n $right 1]]]
+    }
+}
+
+# mos geometry, diffusion from (x0, y0), gates vertical
+proc mos_geom {type w l nf flip x0 y0 level} {
+    set sd 0.29
+    set step [expr {$sd + $l}]
+    set fw [expr {double($w) / $nf}]
+    set source {}
+    set drain {}
+    for {set j 0} {$j <= $nf} {incr j} {
+        set xc [expr {$x0 + $j * $step + 0.145}]
+        if {($j % 2 == 0) != $flip} { lappend source $xc } else { lappend drain $xc }
+    }
+    set g0 [expr {$x0 + $sd + $l / 2.0}]
+    set g1 [expr {$x0 + ($nf - 1) * $step + $sd + $l / 2.0}]
+    return [dict create fw $fw step $step width [expr {$nf * $step + $sd}] \
+        source $source drain $drain pc0 [expr {$g0 - 0.085}] pc1 [expr {$g1 + 0.085}] \
+        ys [expr {$y0 - 0.40}] yd [expr {$y0 + $fw / 2.0}] \
+        yg [expr {$y0 + $fw + ($level == 1 ? 0.34 : 0.82)}]]
+}
+
+proc mos_width {w l nf} {
+    return [expr {$nf * (0.29 + $l) + 0.29}]
+}
+
+proc mos_draw {type w l nf flip x0 y0 level xs xg} {
+    set m [mos_geom $type $w $l $nf $flip $x0 $y0 $level]
+    set fw [dict get $m fw]
+    set top [expr {$y0 + $fw}]
+    set diff [expr {$type eq "nfet" ? "ndiff" : "pdiff"}]
+    set contact [expr {$type eq "nfet" ? "ndiffc" : "pdiffc"}]
+    rect $diff $x0 $y0 [expr {$x0 + [dict get $m width]}] $top
+
+    for {set j 0} {$j < $nf} {incr j} {
+        set gx [expr {$x0 + $j * [dict get $m step] + 0.29}]
+        rect poly $gx [expr {$y0 - 0.13}] [expr {$gx + $l}] [expr {$top + 0.17}]
+        if {$type eq "pfetlvt"} { rect pfetlvt $gx $y0 [expr {$gx + $l}] $top }
+    }
+    set pc0 [dict get $m pc0]
+    set pc1 [dict get $m pc1]
+    set gx0 [expr {$x0 + 0.29}]
+    set gx1 [expr {$x0 + ($nf - 1) * [dict get $m step] + 0.29 + $l}]
+    rect poly [expr {min($gx0, $pc0 - 0.08)}] [expr {$top + 0.17}] [expr {max($gx1, $pc1 + 0.08)}] [expr {$top + 0.50}]
+    rect pc $pc0 [expr {$top + 0.25}] $pc1 [expr {$top + 0.42}]
+    rect locali [expr {$pc0 - 0.08}] [expr {$top + 0.24}] [expr {$pc1 + 0.08}] [expr {$top + 0.43}]
+    rect viali $pc0 [expr {$top + 0.25}] $pc1 [expr {$top + 0.42}]
+    rect metal1 [expr {$pc0 - 0.06}] [expr {$top + 0.22}] [expr {$pc1 + 0.06}] [expr {$top + 0.45}]
+
+    foreach xc [concat [dict get $m source] [dict get $m drain]] {
+        rect $contact [expr {$xc - 0.085}] [expr {$y0 + 0.06}] [expr {$xc + 0.085}] [expr {$top - 0.06}]
+        rect locali [expr {$xc - 0.085}] [expr {$y0 - 0.02}] [expr {$xc + 0.085}] [expr {$top + 0.02}]
+        rect viali [expr {$xc - 0.085}] [expr {$y0 + 0.06}] [expr {$xc + 0.085}] [expr {$top - 0.06}]
+        rect metal1 [expr {$xc - 0.115}] $y0 [expr {$xc + 0.115}] $top
+    }
+
+    set source [dict get $m source]
+    foreach xc $source {
+        rect metal1 [expr {$xc - 0.115}] [expr {$y0 - 0.56}] [expr {$xc + 0.115}] $y0
+    }
+    set s0 [lindex $source 0]
+    set s1 [lindex $source end]
+    rect metal1 [expr {$s0 - 0.115}] [expr {$y0 - 0.56}] [expr {$s1 + 0.115}] [expr {$y0 - 0.24}]
+    set xv [clamp $xs $s0 $s1]
+    via1 $xv [dict get $m ys]
+
+    set yd [dict get $m yd]
+    set drain [dict get $m drain]
+    foreach xc $drain { via1 $xc $yd }
+    rect metal2 [expr {[lindex $drain 0] - 0.16}] [expr {$yd - 0.16}] [expr {[lindex $drain end] + 0.16}] [expr {$yd + 0.16}]
+
+    set yg [dict get $m yg]
+    set xgv [clamp $xg [expr {$pc0 + 0.1}] [expr {$pc1 - 0.1}]]
+    if {$pc1 - $pc0 < 0.2} { set xgv [expr {($pc0 + $pc1) / 2.0}] }
+    rect metal1 [expr {$xgv - 0.16}] [expr {$top + 0.22}] [expr {$xgv + 0.16}] $yg
+    via1 $xgv $yg
+    return [list $xv $xgv]
+}
+
+proc tap_draw {well y0} {
+    global pitch
+    set diff [expr {$well eq "n" ? "psubdiff" : "nsubdiff"}]
+    set contact [expr {$well eq "n" ? "psc" : "nsc"}]
+    rect $diff 0.3 $y0 [expr {$pitch - 0.3}] [expr {$y0 + 0.5}]
+    rect $contact 0.5 [expr {$y0 + 0.165}] [expr {$pitch - 0.5}] [expr {$y0 + 0.335}]
+    rect locali 0.42 [expr {$y0 + 0.165}] [expr {$pitch - 0.42}] [expr {$y0 + 0.335}]
+    rect viali 0.5 [expr {$y0 + 0.165}] [expr {$pitch - 0.5}] [expr {$y0 + 0.335}]
+    rect metal1 0.44 [expr {$y0 + 0.09}] [expr {$pitch - 0.44}] [expr {$y0 + 0.41}]
+}
+
+# precharge
+set pre(charge_p) {0.84 0.15 1}
+set pre(charge_n) {0.84 0.15 1}
+set pre(driver_p) {2 0.15 1}
+set pre(driver_n) {1 0.15 1}
+set pre(load) {1.5 0.15 1}
+set pre(equalize) {0.84 0.15 1}
+
+proc precharge {p preb idleb bl blb} {
+    global pre
+    pair pfet {*}$pre(load) [list $bl $p.gate VDDP] [list $blb $p.gate VDDP]
+    dev pfet {*}$pre(equalize) [list $bl $p.gate $blb]
+    dev pfet {*}$pre(driver_p) [list $p.gate $p.charge VDDP]
+    pair pfet {*}$pre(charge_p) [list $p.charge $preb VDDP] [list $p.charge $idleb VDDP]
+    dev nfet {*}$pre(driver_n) [list $p.gate $p.charge VSS]
+    dev nfet {*}$pre(charge_n) [list $p.charge $preb $p.stack]
+    dev nfet {*}$pre(charge_n) [list $p.stack $idleb VSS]
+}
+
+# write driver
+set wd(inv_p) {1 0.15 1}
+set wd(inv_n) {0.5 0.15 1}
+set wd(pass) {1.5 0.15 1}
+set wd(pull) {1.5 0.15 1}
+set wd(hold_p) {1 0.15 1}
+set wd(keep_p) {0.5 0.15 1}
+
+proc write_driver {p wen d bl blb} {
+    global wd
+    pair nfet {*}$wd(pass) [list $bl $wen $p.nbl] [list $blb $wen $p.nblb]
+    pair nfet {*}$wd(pull) [list $p.nbl $p.db VSS] [list $p.nblb $d VSS]
+    pair nfet {*}$wd(inv_n) [list $p.db $d VSS] [list $p.wenb $wen VSS]
+    pair pfet {*}$wd(inv_p) [list $p.db $d VDDP] [list $p.wenb $wen VDDP]
+    pair pfet {*}$wd(hold_p) [list $p.pbl $p.wenb VDDP] [list $p.pblb $p.wenb VDDP]
+    pair pfet {*}$wd(keep_p) [list $bl $blb $p.pbl] [list $blb $bl $p.pblb]
+}
+
+# sense amplifier
+set sa(isolate) {1 0.15 1}
+set sa(latch_p) {0.5 0.15 1}
+set sa(latch_n) {1 0.5 1}
+set sa(tail) {2 0.15 1}
+set sa(buffer_p) {1 0.15 1}
+set sa(buffer_n) {1 0.15 1}
+set sa(set_p) {0.5 0.15 1}
+set sa(set_n) {2 0.15 1}
+set sa(flop_p) {1 0.15 1}
+set sa(flop_n) {1 0.15 1}
+set sa(out_p) {2 0.15 1}
+set sa(out_n) {1 0.15 1}
+
+proc sense_amp {p sae bl blb q} {
+    global sa
+    pair pfet {*}$sa(isolate) [list $p.sa $sae $bl] [list $p.sab $sae $blb]
+    pair pfet {*}$sa(latch_p) [list $p.sa $p.sab VDDP] [list $p.sab $p.sa VDDP]
+    pair pfet {*}$sa(buffer_p) [list $p.na $p.sa VDDP] [list $p.nab $p.sab VDDP]
+    pair nfet {*}$sa(latch_n) [list $p.sa $p.sab $p.tail] [list $p.sab $p.sa $p.tail]
+    dev nfet {*}$sa(tail) [list $p.tail $sae VSS]
+    pair nfet {*}$sa(buffer_n) [list $p.na $p.sa VSS] [list $p.nab $p.sab VSS]
+    pair nfet {*}$sa(set_n) [list $p.nr $p.na VSS] [list $p.ns $p.nab VSS]
+    pair nfet {*}$sa(set_n) [list $p.rb $sae $p.nr] [list $p.sb $sae $p.ns]
+    pair pfet {*}$sa(set_p) [list $p.rb $sae VDDP] [list $p.sb $sae VDDP]
+    pair pfet {*}$sa(set_p) [list $p.rb $p.na VDDP] [list $p.sb $p.nab VDDP]
+    pair pfet {*}$sa(flop_p) [list $p.x $p.sb VDDP] [list $p.xb $p.rb VDDP]
+    pair pfet {*}$sa(flop_p) [list $p.x $p.xb VDDP] [list $p.xb $p.x VDDP]
+    dev pfet {*}$sa(out_p) [list $q $p.xb VDDP]
+    pair nfet {*}$sa(flop_n) [list $p.x $p.sb $p.nx] [list $p.xb $p.rb $p.nxb]
+    pair nfet {*}$sa(flop_n) [list $p.nx $p.xb VSS] [list $p.nxb $p.x VSS]
+    dev nfet {*}$sa(out_n) [list $q $p.xb VSS]
+}
+
+# test-mode gates
+set gate(inv_p) {0.84 0.15 1}
+set gate(inv_n) {0.42 0.15 1}
+set gate(inv4_p) {3.36 0.15 1}
+set gate(inv4_n) {1.68 0.15 1}
+set gate(inv16_p) {13.44 0.15 1}
+set gate(inv16_n) {6.72 0.15 1}
+set gate(nand2_p) {0.84 0.15 1}
+set gate(nand2_n) {0.84 0.15 1}
+
+proc inv {p size a y} {
+    global gate
+    dev pfet {*}$gate(${size}_p) [list $y $a VDDP]
+    dev nfet {*}$gate(${size}_n) [list $y $a VSS]
+}
+
+proc nand2 {p a b y} {
+    global gate
+    pair pfet {*}$gate(nand2_p) [list $y $a VDDP] [list $y $b VDDP]
+    dev nfet {*}$gate(nand2_n) [list $y $a $p.x1]
+    dev nfet {*}$gate(nand2_n) [list $p.x1 $b VSS]
+}
+
+# monitor capacitors and their switches
+set mon(switch_n) {8 0.15 2}
+set mon(switch_p) {36 0.15 6}
+set mon(keeper) {1 0.15 1}
+set mon(cap) {60 2 15}
+set mon(cap_rows) 4
+
+proc monitor_switches {p men menb bl blb} {
+    global mon
+    pair pfet {*}$mon(switch_p) [list $bl $menb $p.top] [list $blb $menb $p.topb] 2
+    pair pfet {*}$mon(keeper) [list $p.top $men VDDP] [list $p.topb $men VDDP]
+    pair nfet {*}$mon(switch_n) [list $bl $men $p.top] [list $blb $men $p.topb]
+}
+
+# gate capacitance, one finger a side at this pitch
+proc monitor_caps {p} {
+    global mon
+    pair nfet {*}$mon(cap) [list VSS $p.top VSS] [list VSS $p.topb VSS] $mon(cap_rows) 100
+}
+
+# refill
+set refill(load) {36 0.15 12}
+set refill(driver_p) {16 0.15 4}
+set refill(driver_n) {8 0.15 2}
+set refill(inv_p) {6 0.15 2}
+set refill(inv_n) {3 0.15 1}
+
+proc refill_load {p bl blb} {
+    global refill
+    pair pfet {*}$refill(load) [list $bl $p.gate VDDP] [list $blb $p.gate VDDP] 2
+}
+
+proc refill_driver {p pulseb} {
+    global refill
+    dev pfet {*}$refill(driver_p) [list $p.gate $p.pulse VDDP]
+    dev pfet {*}$refill(inv_p) [list $p.pulse $pulseb VDDP]
+    dev nfet {*}$refill(inv_n) [list $p.pulse $pulseb VSS]
+    dev nfet {*}$refill(driver_n) [list $p.gate $p.pulse VSS]
+}
+
+# level sensor, bitline side left and complement right
+set ls(trip_p) {8 0.5 4}
+set ls(trip_n) {1.28 0.5 1}
+set ls(feedback) {0.42 0.5 1}
+set ls(full_p) {0.42 0.15 1}
+set ls(full_n) {1 0.15 1}
+set ls(nand_p) {3 0.15 1}
+set ls(nand_n) {3 0.15 1}
+
+proc level_sensor {p bl blb s} {
+    global ls
+    pair pfetlvt {*}$ls(trip_p) [list $p.trip_a $bl VDDP] [list $p.trip_b $blb VDDP]
+    pair pfet {*}$ls(full_p) [list $p.full_a $p.trip_a VDDP] [list $p.full_b $p.trip_b VDDP]
+    pair pfet {*}$ls(nand_p) [list $s $p.full_a VDDP] [list $s $p.full_b VDDP]
+    dev nfet {*}$ls(nand_n) [list $s $p.full_a $p.stack]
+    dev nfet {*}$ls(nand_n) [list $p.stack $p.full_b VSS]
+    pair nfet {*}$ls(full_n) [list $p.full_a $p.trip_a VSS] [list $p.full_b $p.trip_b VSS]
+    pair nfet {*}$ls(trip_n) [list $p.trip_a $bl $p.lower_a] [list $p.trip_b $blb $p.lower_b]
+    pair nfet {*}$ls(feedback) [list VDDP $p.trip_a $p.lower_a] [list VDDP $p.trip_b $p.lower_b]
+    pair nfet {*}$ls(trip_n) [list $p.lower_a $bl VSS] [list $p.lower_b $blb VSS]
+}
+
+# one-shot
+set os(idle_p) {0.84 0.15 1}
+set os(idle_n) {0.42 0.15 1}
+set os(request_p) {2 0.15 1}
+set os(request_n) {0.64 0.15 1}
+set os(arm_p) {2 0.15 1}
+set os(arm_n) {0.64 0.15 1}
+set os(hold_p) {2 0.15 1}
+set os(pull_p) {8 0.15 1}
+set os(pull_n) {6 0.15 1}
+set os(armed_n) {3 0.15 1}
+set os(delay_p) {0.84 0.2 1}
+set os(delay_n) {0.42 0.2 1}
+set os(slow_n) {0.42 1 1}
+set os(ready_p) {1.68 0.15 1}
+set os(ready_n) {0.84 0.15 1}
+
+proc one_shot {p s tmen pulseb} {
+    global os
+    dev nfet {*}$os(idle_n) [list $p.idle $tmen VSS]
+    pair nfet {*}$os(request_n) [list $p.request $s VSS] [list $p.armed $p.done VSS]
+    pair nfet {*}$os(request_n) [list $p.request $p.idle VSS] [list $p.armed $p.request VSS]
+    dev nfet {*}$os(request_n) [list $p.request $p.armed VSS]
+    pair nfet {*}$os(pull_n) [list $p.middle $s $p.lower] [list $pulseb $tmen $p.lower]
+    dev nfet {*}$os(pull_n) [list $p.middle $p.ready VSS]
+    dev nfet {*}$os(armed_n) [list $p.lower $p.armed VSS]
+    pair nfet {*}$os(delay_n) [list $p.delay1 $pulseb VSS] [list $p.delay2 $p.delay1 VSS]
+    dev nfet {*}$os(slow_n) [list $p.done $p.delay2 VSS]
+    dev nfet {*}$os(ready_n) [list $p.ready $p.done VSS]
+    dev pfet {*}$os(ready_p) [list $p.ready $p.done VDDP]
+    pair pfet {*}$os(delay_p) [list $p.delay1 $pulseb VDDP] [list $p.delay2 $p.delay1 VDDP]
+    dev pfet {*}$os(delay_p) [list $p.done $p.delay2 VDDP]
+    pair pfet {*}$os(pull_p) [list $p.upper $s VDDP] [list $p.upper $p.ready VDDP]
+    dev pfet {*}$os(pull_p) [list $pulseb $p.armed $p.upper]
+    dev pfet {*}$os(hold_p) [list $pulseb $tmen VDDP]
+    pair pfet {*}$os(request_p) [list $p.stack2 $s VDDP] [list $p.stack3 $p.done VDDP]
+    pair pfet {*}$os(request_p) [list $p.stack2b $p.idle $p.stack2] [list $p.armed $p.request $p.stack3]
+    dev pfet {*}$os(request_p) [list $p.request $p.armed $p.stack2b]
+    dev pfet {*}$os(idle_p) [list $p.idle $tmen VDDP]
+}
+
+# toggle flip-flop, master side left and slave side right
+set tff(clock_p) {0.84 0.15 1}
+set tff(clock_n) {0.42 0.15 1}
+set tff(pass) {0.42 0.15 1}
+set tff(gate) {0.42 0.15 1}
+set tff(out_p) {0.84 0.15 1}
+set tff(out_n) {0.42 0.15 1}
+
+# every second flip-flop is mirrored to share the tracks on both sides
+proc tff {p ck rb q {flipped 0}} {
+    global tff mirror
+    set mirror $flipped
+    pair pfet {*}$tff(clock_p) [list $p.clockb $ck VDDP] [list $p.clock $p.clockb VDDP]
+    pair pfet {*}$tff(pass) [list $p.master $p.clock $p.back] [list $p.slave $p.clock $p.back]
+    pair pfet {*}$tff(pass) [list $p.master $p.clockb $p.hold] [list $p.masterb $p.clockb $p.back]
+    pair pfet {*}$tff(gate) [list $p.masterb $p.master VDDP] [list $p.masterb $rb VDDP]
+    pair pfet {*}$tff(gate) [list $p.slave $q VDDP] [list $p.slave $rb VDDP]
+    pair pfet {*}$tff(out_p) [list $p.hold $p.masterb VDDP] [list $q $p.back VDDP]
+    pair nfet {*}$tff(out_n) [list $p.hold $p.masterb VSS] [list $q $p.back VSS]
+    pair nfet {*}$tff(gate) [list $p.stack4 $rb VSS] [list $p.stack9 $rb VSS]
+    dev nfet {*}$tff(gate) [list $p.masterb $p.master $p.stack4]
+    dev nfet {*}$tff(gate) [list $p.slave $q $p.stack9]
+    pair nfet {*}$tff(pass) [list $p.master $p.clock $p.hold] [list $p.masterb $p.clock $p.back]
+    pair nfet {*}$tff(pass) [list $p.master $p.clockb $p.back] [list $p.slave $p.clockb $p.back]
+    pair nfet {*}$tff(clock_n) [list $p.clockb $ck VSS] [list $p.clock $p.clockb VSS]
+    set mirror 0
+}
+
+# column, nearest the array first, bitline loads before the rest
+precharge xpre PREB xid.y bl blb
+write_driver xwd WEN D bl blb
+sense_amp xsa SAE bl blb Q
+level_sensor xls bl blb s
+refill_load xrf bl blb
+monitor_switches xmc menc mencb bl blb
+monitor_caps xmc
+inv xdi inv D xdi.y
+nand2 xid TMEN xdi.y xid.y
+nand2 xmn MEN D xmn.y
+inv xme inv4 xmn.y menc
+inv xmb1 inv4 xmn.y xmb1.y
+inv xmb2 inv16 xmb1.y mencb
+nand2 xtn TMEN D xtn.y
+inv xte inv4 xtn.y ten
+refill_driver xrf pulseb
+one_shot xos s ten pulseb
+tff xd0 s ten m0
+tff xd1 m0 ten m1 1
+tff xd2 m1 ten m2
+tff xd3 m2 ten MON 1
+
+# placement, bottom up, with a tap row at every well change and every 8 um for latch-up
+set placed {}
+set runs {}
+set y 0.0
+set well ""
+set tap_y 0.0
+foreach row [lreverse $rows] {
+    set rwell [dict get $row well]
+    set spec [lindex [dict get $row devices] 0]
+    set fw [expr {double([lindex $spec 1]) / [lindex $spec 3]}]
+    if {$rwell ne $well || $y + $fw - $tap_y > $tap_distance} {
+        if {$rwell ne $well} {
+            if {$well ne ""} {
+                lappend runs [list $well $run_start [expr {$y - 0.14}]]
+                set y [expr {$y + 0.6}]
+            }
+            set run_start $y
+            set well $rwell
+        }
+        # clear the gate contacts of the row below by psdm.5a
+        set y [expr {$y + 0.1}]
+        lappend placed [dict create kind tap well $well y0 $y]
+        set tap_y $y
+        set y [expr {$y + 0.64}]
+    }
+    set y0 [expr {$y + 0.56}]
+    dict set row y0 $y0
+    set top [expr {$fw + ([dict get $row kind] eq "pair" ? 0.98 : 0.50)}]
+    set y [expr {$y0 + $top + 0.14}]
+    lappend placed $row
+}
+lappend runs [list $well $run_start [expr {$y - 0.14}]]
+
+# junction to the array
+set junction_blb [expr {$y + 0.30}]
+set junction_bl [expr {$junction_blb + 0.50}]
+set junction_vss [expr {$junction_bl + 0.50}]
+set array_bottom [expr {$junction_vss + 0.45}]
+
+# terminals and sides
+# The two devices of a pair row put their source and drain stubs on the same levels, so
+# each of those nets keeps to its device's side of the axis.
+set terminals {}
+set side [dict create bl L blb R]
+proc keep_side {net s} {
+    global side
+    if {$net in {VSS VDDP}} return
+    if {[dict exists $side $net] && [dict get $side $net] ne $s} {
+        error "net $net wanted on both sides"
+    }
+    dict set side $net $s
+}
+
+set drawn {}
+foreach row $placed {
+    set y0 [dict get $row y0]
+    if {[dict get $row kind] eq "tap"} {
+        set net [expr {[dict get $row well] eq "n" ? "VSS" : "VDDP"}]
+        lappend terminals [list $net [expr {$y0 + 0.25}]]
+        continue
+    }
+    set devices [dict get $row devices]
+    set pair [expr {[llength $devices] == 2}]
+    set items {}
+    foreach spec $devices {
+        lassign $spec type w l nf nets flip
+        set width [mos_width $w $l $nf]
+        if {!$pair} {
+            set x0 [expr {round(($axis - $width / 2.0) * 200) / 200.0}]
+        } elseif {!$flip} {
+            set x0 [expr {$axis - $pair_gap / 2.0 - $width}]
+        } else {
+            set x0 [expr {$axis + $pair_gap / 2.0}]
+        }
+        set level [expr {$flip ? 2 : 1}]
+        set m [mos_geom $type $w $l $nf $flip $x0 $y0 $level]
+        lassign $nets d g s
+        lappend terminals [list $s [dict get $m ys]] [list $d [dict get $m yd]] [list $g [dict get $m yg]]
+        lappend items [list $type $w $l $nf $flip $x0 $y0 $level $nets $m]
+    }
+    if {$pair} {
+        lassign [lindex $devices 0 4] dl gl sl
+        lassign [lindex $devices 1 4] dr gr sr
+        if {$sl ne $sr} { keep_side $sl L; keep_side $sr R }
+        if {$dl ne $dr} { keep_side $dl L; keep_side $dr R }
+    }
+    lappend drawn $items
+}
+lappend terminals [list bl $junction_bl] [list blb $junction_blb] [list VSS $junction_vss]
+
+# tracks, left edge first
+set spans [dict create]
+foreach t $terminals {
+    lassign $t net yt
+    if {[dict exists $spans $net]} {
+        lassign [dict get $spans $net] lo hi
+        dict set spans $net [list [expr {min($lo, $yt - 0.17)}] [expr {max($hi, $yt + 0.17)}]]
+    } else {
+        dict set spans $net [list [expr {$yt - 0.17}] [expr {$yt + 0.5}]]
+    }
+}
+set middle [expr {$tracks / 2}]
+set track_x {}
+for {set i 0} {$i < $tracks} {incr i} {
+    lappend track_x [expr {$axis + ($i - ($tracks - 1) / 2.0) * $track_pitch}]
+}
+set track_end [lrepeat $tracks -1e9]
+lset track_end [expr {$middle - 1}] 1e9
+lset track_end $middle 1e9
+set track_of [dict create VSS [expr {$middle - 1}] VDDP $middle]
+set order [lsort -real -index 1 [lmap {net span} $spans {
+    if {$net in {VSS VDDP}} continue
+    list $net [lindex $span 0]
+}]]
+foreach item $order {
+    set net [lindex $item 0]
+    lassign [dict get $spans $net] lo hi
+    set s [expr {[dict exists $side $net] ? [dict get $side $net] : ""}]
+    set free {0 0}
+    for {set i 0} {$i < $tracks} {incr i} {
+        if {[lindex $track_end $i] + 0.3 <= $lo} { lset free [expr {$i >= $middle}] [expr {[lindex $free [expr {$i >= $middle}]] + 1}] }
+    }
+    # a free net takes the side whose busiest point within its span is least busy
+    if {$s eq ""} {
+        set points [list $lo]
+        set members {}
+        dict for {other span} $spans {
+            if {[dict exists $track_of $other]} {
+                set k [expr {[dict get $track_of $other] >= $middle}]
+            } elseif {[dict exists $side $other]} {
+                set k [expr {[dict get $side $other] eq "R"}]
+            } else continue
+            lassign $span olo ohi
+            if {$olo > $hi || $ohi < $lo} continue
+            lappend members [list $k $olo $ohi]
+            if {$olo > $lo} { lappend points $olo }
+        }
+        set peak {0 0}
+        foreach y $points {
+            set live {0 0}
+            foreach member $members {
+                lassign $member k olo ohi
+                if {$olo <= $y && $y <= $ohi} { lset live $k [expr {[lindex $live $k] + 1}] }
+            }
+            foreach k {0 1} { lset peak $k [expr {max([lindex $peak $k], [lindex $live $k])}] }
+        }
+        set s [expr {[lindex $peak 0] <= [lindex $peak 1] ? "L" : "R"}]
+    }
+    set best -1
+    for {set i 0} {$i < $tracks} {incr i} {
+        if {$s eq "L" && $i >= $middle} continue
+        if {$s eq "R" && $i < $middle} continue
+        set end [lindex $track_end $i]
+        if {$end + 0.3 > $lo} continue
+        if {$best < 0 || $end > [lindex $track_end $best]} { set best $i }
+    }
+    if {$best < 0} {
+        dict for {other i} $track_of { set owner($i) $other }
+        for {set i 0} {$i < $tracks} {incr i} { puts "track $i [format %.1f [lindex $track_end $i]] $owner($i)" }
+        error "no track for $net at [format %.2f $lo]"
+    }
+    lset track_end $best $hi
+    dict set track_of $net $best
+}
+
+proc track {net} {
+    global track_of track_x
+    return [lindex $track_x [dict get $track_of $net]]
+}
+
+proc stub {net y xa xb} {
+    set xt [track $net]
+    rect metal2 [expr {min($xa, $xt - 0.19)}] [expr {$y - 0.16}] [expr {max($xb, $xt + 0.19)}] [expr {$y + 0.16}]
+    via2 $xt $y
+}
+
+# draw periphery
+foreach run $runs {
+    lassign $run rwell lo hi
+    if {$rwell eq "p"} { rect nwell 0 [expr {$lo - 0.3}] $pitch [expr {$hi + 0.3}] }
+}
+foreach row $placed {
+    if {[dict get $row kind] ne "tap"} continue
+    set y0 [dict get $row y0]
+    set well [dict get $row well]
+    tap_draw $well $y0
+    set net [expr {$well eq "n" ? "VSS" : "VDDP"}]
+    via1 [track $net] [expr {$y0 + 0.25}]
+    stub $net [expr {$y0 + 0.25}] [track $net] [track $net]
+}
+foreach items $drawn {
+    foreach item $items {
+        lassign $item type w l nf flip x0 y0 level nets m
+        lassign $nets d g s
+        lassign [mos_draw $type $w $l $nf $flip $x0 $y0 $level [track $s] [track $g]] xv xgv
+        stub $s [dict get $m ys] [expr {$xv - 0.16}] [expr {$xv + 0.16}]
+        stub $g [dict get $m yg] [expr {$xgv - 0.16}] [expr {$xgv + 0.16}]
+        set drain [dict get $m drain]
+        stub $d [dict get $m yd] [expr {[lindex $drain 0] - 0.16}] [expr {[lindex $drain end] + 0.16}]
+    }
+}
+dict for {net span} $spans {
+    lassign $span lo hi
+    if {$net eq "VSS"} { set hi [expr {max($hi, $junction_vss + 0.17)}] }
+    set xt [track $net]
+    rect metal3 [expr {$xt - $track_width / 2}] $lo [expr {$xt + $track_width / 2}] $hi
+}
+
+# junction
+foreach {net x yj} [list bl [expr {$axis - 2.105}] $junction_bl blb [expr {$axis + 2.105}] $junction_blb \
+        VSS [expr {$axis - 0.32}] $junction_vss] {
+    rect metal2 [expr {$x - 0.16}] [expr {$yj - 0.16}] [expr {$x + 0.16}] $array_bottom
+    stub $net $yj [expr {$x - 0.16}] [expr {$x + 0.16}]
+}
+
+# array
+for {set k 0} {$k < $words} {incr k} {
+    bitcell [expr {$array_bottom + $k * $cell_height}] WL$k
+}
+set array_top [expr {$array_bottom + $words * $cell_height}]
+
+# ports
+box values [u [expr {$axis + 0.16}]] [u [expr {$array_top - 0.4}]] [u [expr {$axis + 0.48}]] [u [expr {$array_top - 0.1}]]
+label VDD c metal2
+foreach net {PREB WEN SAE D TMEN MEN Q MON VDDP VSS} {
+    lassign [dict get $spans $net] lo hi
+    set xt [track $net]
+    set ym [expr {($lo + $hi) / 2}]
+    box values [u [expr {$xt - 0.17}]] [u [expr {$ym - 0.2}]] [u [expr {$xt + 0.17}]] [u [expr {$ym + 0.2}]]
+    label $net c metal3
+}
+
+select top cell
+lassign [box values] x0 y0 x1 y1
+puts [format "column %.2f x %.2f um, bitcell %.2f x %.2f um" [expr {($x1 - $x0) / 200.0}] [expr {($y1 - $y0) / 200.0}] $pitch $cell_height]
+
+file mkdir build/layout
+cd build/layout
+save column
+gds write column.gds
+quit -noprompt
