@@ -3,8 +3,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CONFIG := signoff/colwear.toml
 BENCH ?= function
-# a macro run takes about 4.9 GB, so at most four run at once
-JOBS ?= 4
+# a macro run with the extracted column takes about 6.4 GB, so at most three run at once
+JOBS ?= 3
 CORNER ?= tt
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))

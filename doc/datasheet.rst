@@ -40,7 +40,7 @@ Ports
    * - D
      - in
      - 16
-     - Write data.
+     - Write data. Registered on the edge that registers TM, it is the column mask of test mode.
    * - Q
      - out
      - 16
@@ -48,11 +48,11 @@ Ports
    * - TM
      - in
      - 1
-     - Test mode. The addressed word line stays on, precharge is handed to the one-shot of each column, and no access takes place.
+     - Test mode. The addressed word line stays on and no access takes place. Only the columns whose mask bit is 1 run their loops.
    * - MCAP
      - in
      - 1
-     - Switches the monitor capacitance onto the bitlines in test mode.
+     - Switches the monitor capacitance onto the bitlines of the enabled columns in test mode.
    * - MON
      - out
      - 16
@@ -65,7 +65,7 @@ A read registers the address on the rising edge of CLK. The word lines and the w
 
 WE, TM and MCAP are cleared while READY is low. An access-enable flop, also cleared while READY is low, samples READY on the rising edge of CLK and alone enables the word lines, the write drivers and SAE. The word-line clamps are held by the always-on NAND of READY and the access enable. An access registered before the access enable is set does nothing.
 
-In test mode the precharge of every column is released and the addressed word line stays on. The selected cell discharges one bitline of each column. A Schmitt trigger on each bitline and a NAND form the level sensor, which fires the one-shot, and the pulse recharges both bitlines through the column precharge. The one-shot also fires on test-mode entry and fires again while the sensor still reports a low bitline. The divider counts rising edges of the sensor, one for each discharge, so a re-fired pulse is never counted. The monitor capacitors are held at VDDP by a weak pMOS while switched off. The first cycle after TM falls only precharges. Writing 0 and then 1 into the measured word measures both halves of every cell.
+In test mode the addressed word line stays on, and the D register, which also loads on the edge that registers TM, holds a column mask. In an enabled column the array precharge is released, the monitor capacitors are switched onto the bitlines, and the selected cell discharges one bitline. A Schmitt trigger on each bitline and a NAND form the level sensor, which fires the one-shot, and the pulse recharges both bitlines through the column's refill pMOS. The one-shot also fires when the column is enabled and fires again while the sensor still reports a low bitline. The divider counts rising edges of the sensor, one for each discharge, so a re-fired pulse is never counted. A column whose mask bit is 0 keeps its array precharge on, its capacitors held at VDDP and its MON low, so its bitlines stay high and carry a steady read current. One column is enabled at a time for a measurement, because loops that share VDDP pull one another. The monitor capacitors are held at VDDP by a pMOS keeper while switched off, which fills them while VDDP rises at wake-up. The first cycle after TM falls only precharges. Writing 0 and then 1 into the measured word measures both halves of every cell.
 
 Circuit
 -------
@@ -77,14 +77,18 @@ Circuit
      - Implementation
    * - Bitcell
      - Access 0.42/0.5, pull-down 1.26/0.5 (cell ratio 3), pull-up pMOS 0.42/0.5.
-   * - Precharge
-     - Two 36 um precharge pMOS and a 12 um equalizer, on while PREB or the one-shot pulse is low.
+   * - Array precharge
+     - Two 1.5 um pMOS and a 0.84 um equalizer, on while PREB is low, or in test mode while the column's mask bit is 0.
+   * - Refill
+     - Two 36 um pMOS driven by the one-shot alone, through two inverters. The gate rests at VDDP outside test mode.
+   * - Column enable
+     - Static gates that combine TMEN and MEN with the column's registered D bit.
    * - Write driver
      - Two series nMOS a bitline with cross-coupled pMOS keepers that are cut off while WEN is low.
    * - Sense amplifier
      - Latch type with an input pair of 1/0.5 behind pMOS isolation devices, and a NAND output latch.
    * - Monitor capacitor
-     - Stacked MIM (cap_mim_m3_1 with cap_mim_m3_2), 15 x 15 um each, 0.92 pF a bitline, behind a transmission gate.
+     - nMOS gate capacitance (nfet_01v8, 60/2 in 15 fingers), 0.92 pF a bitline in inversion, behind a transmission gate, with a 1/0.15 pMOS keeper.
    * - Level sensor
      - A low-Vt Schmitt trigger per bitline into a NAND.
    * - Divider

@@ -280,8 +280,10 @@ def cell_states(words):
 
 
 def powered_down():
-    """.ic lines for a macro that has been off: VDDP, bitlines and monitor capacitors at 0 V."""
-    nodes = ["v(xdut.vddp)=0"]
+    """.ic lines for a macro that has been off: VDDP, bitlines and monitor capacitors at 0 V, header gate high.
+    Decks that use them run with uic, because an operating point over every cell node sits in gmin stepping
+    for minutes."""
+    nodes = ["v(xdut.vddp)=0", "v(xdut.xaon.hg)={vdd}"]
     for col in range(BITS):
         nodes += [f"v(xdut.xc{col}.bl)=0", f"v(xdut.xc{col}.blb)=0",
                   f"v(xdut.xc{col}.xmc.ctop)=0", f"v(xdut.xc{col}.xmcb.ctop)=0"]
@@ -322,7 +324,7 @@ def wakeup_bench(cells, first_edge, every_word=True):
     lines += stim.sources()
     lines += ["", "* powered down with data held"] + cell_states(words) + powered_down()
     lines += ["", ".save v(vdd) v(en) v(xdut.sae) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
-              f".tran 0.1n {stop:g}n", ""]
+              f".tran 0.1n {stop:g}n uic", ""]
     lines += [".control", "set num_threads=1", "run", "let half = v(vdd)[0]/2", "let wrong = 0"]
     lines.append(f"meas tran ten when v(en)=half rise=1")
     lines.append(f"meas tran firstsae when v(xdut.sae)=half rise=1")
@@ -344,7 +346,7 @@ def leakage_bench(cells):
     lines = header("colwear power-down leakage with the array holding data", cells)
     lines += stim.sources()
     lines += ["", "* powered down with data held"] + cell_states(words) + powered_down()
-    lines += ["", ".save v(xdut.vddp) i(vvdd)", ".tran 1n 300n", ""]
+    lines += ["", ".save v(xdut.vddp) i(vvdd)", ".tran 1n 300n uic", ""]
     lines += [".control", "set num_threads=1", "run",
               "meas tran ivdd avg i(vvdd) from=200n to=300n",
               "meas tran vddp find v(xdut.vddp) at=300n",
@@ -355,18 +357,19 @@ def leakage_bench(cells):
 
 def power_bench(cells):
     """Writes and reads alternate from the first access after wake-up, every data bit toggling.
-    The words read are preloaded, and the first pair is left out of the mean."""
+    The words read are preloaded, and the first three pairs are left out of the mean."""
     words = [pattern(word) for word in range(WORDS)]
     stim = Stimulus()
-    wake(stim, 12)
-    for index in range(5):
-        stim.cycle(2 + 2 * index, address=8 + index, write=1, data=pattern(index) ^ 0xFFFF)
-        stim.cycle(3 + 2 * index, address=index, write=0)
-    start, stop = rise(4), rise(12)
+    wake(stim, 16)
+    for index in range(7):
+        stim.cycle(2 + 2 * index, address=8 + index % 4, write=1, data=pattern(index % 4) ^ 0xFFFF)
+        stim.cycle(3 + 2 * index, address=index % 4, write=0)
+    # the window opens once the keepers have filled the monitor capacitors after wake-up
+    start, stop = rise(8), rise(16)
     lines = header("colwear active power, reads and writes alternating at 50 MHz", cells)
     lines += stim.sources()
-    lines += ["", "* words read in the window"] + cell_states(words)
-    lines += ["", ".save v(vdd) i(vvdd)", f".tran 0.1n {stop + 1:g}n", ""]
+    lines += ["", "* powered down, holding the words read in the window"] + cell_states(words) + powered_down()
+    lines += ["", ".save v(vdd) i(vvdd)", f".tran 0.1n {stop + 1:g}n uic", ""]
     lines += [".control", "set num_threads=1", "run",
               f"meas tran ivdd avg i(vvdd) from={start:g}n to={stop:g}n",
               "let active_power_mw = -ivdd*v(vdd)[0]*1e3",
@@ -398,22 +401,23 @@ def monitor_macro_bench(cells):
     lines += stim.sources()
     lines += ["", "* powered down with data held"] + cell_states(words) + powered_down()
     lines += ["", f".save v(vdd) v(xdut.vddp) i(vvdd) v({sensor}) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
-              f".tran 0.2n {stop:g}n", ""]
+              f".tran 0.2n {stop:g}n uic", ""]
     lines += [".control", "set num_threads=1", "let wrong = 0"]
     for run, shift in (("drawn", 0), ("shifted", 0.05)):
         if shift:
             lines += [f"alter {device} = $old + {shift}"]
-        lines += ["run", "let half = v(vdd)[0]/2"]
+        # the shifted run stops once its periods are in, the word was read back in the first
+        lines += [f"tran 0.2n {rise(5):g}n uic" if shift else "run", "let half = v(vdd)[0]/2"]
         if not shift:
             lines += [f"let old = {device}", 'set old = "$&old"']
-        lines += [f"meas tran ta when v({sensor})=half rise=2", f"meas tran tb when v({sensor})=half rise=4",
-                  "let period = (tb - ta)/2", f"let period_ns = period*1e9", f'echo "{run}_period_ns = $&period_ns"',
+        lines += [f"meas tran ta when v({sensor})=half rise=2", f"meas tran tb when v({sensor})=half rise=3",
+                  "let period = tb - ta", f"let period_ns = period*1e9", f'echo "{run}_period_ns = $&period_ns"',
                   "meas tran vddp_high max v(xdut.vddp) from=ta to=tb",
                   "meas tran vddp_low min v(xdut.vddp) from=ta to=tb",
                   "meas tran idd_high max i(vvdd) from=ta to=tb",
                   "meas tran idd_low min i(vvdd) from=ta to=tb"]
-        lines += read_checks(checks)
         if not shift:
+            lines += read_checks(checks)
             lines += ['set period0 = "$&period"', "let droop_mv = (vddp_high - vddp_low)*1000",
                       "let supply_ohms = (vddp_high - vddp_low)/(idd_high - idd_low)",
                       'echo "vddp_droop_mv = $&droop_mv"', 'echo "supply_ohms = $&supply_ohms"']

@@ -1,6 +1,7 @@
 * colwear column slice, precharge and oscillation monitor
 .include $ROOT/build/cells/bitcell.spice
 .include $ROOT/build/cells/precharge.spice
+.include $ROOT/build/cells/refill.spice
 .include $ROOT/build/cells/monitor_cap.spice
 .include $ROOT/build/cells/level_sensor.spice
 .include $ROOT/build/cells/one_shot.spice
@@ -54,7 +55,8 @@ cbl bl 0 13f
 cblb blb 0 13f
 
 * column monitor
-xpre preb pulseb bl blb vddp 0 precharge
+xpre preb vddp bl blb vddp 0 precharge
+xrefill pulseb bl blb vddp 0 refill
 xcap_bl men menb bl vddp 0 monitor_cap
 xcap_blb men menb blb vddp 0 monitor_cap
 xsense bl blb s vddp 0 level_sensor
@@ -138,7 +140,7 @@ foreach run 1 2 3 4 5 6
     let old = @m.xr3.xm1.msky130_fd_pr__nfet_01v8[delvto]
     alter @m.xr3.xm1.msky130_fd_pr__nfet_01v8[delvto] = old + 0.05
   end
-  save v(bl) v(blb) v(s) v(pulseb) v(tmen) v(mon) v(xpre.gate) v(ref) v(refs) v(preb) v(xcap_bl.ctop) v(xcap_blb.ctop)
+  save v(bl) v(blb) v(s) v(pulseb) v(tmen) v(mon) v(xrefill.gate) v(ref) v(refs) v(preb) v(xcap_bl.ctop) v(xcap_blb.ctop)
   tran 10p $stop 0 10p
 
   * normal mode, restore after a write
@@ -217,7 +219,7 @@ foreach run 1 2 3 4 5 6
       let period = (last - second) / cycles
       let period_ns = period * 1e9
       let inside = (after gt second) * (after le last)
-      let low = ((active lt vl) + (v(xpre.gate) lt half)) gt 0.5
+      let low = ((active lt vl) + (v(xrefill.gate) lt half)) gt 0.5
       let recharge = mean(inside * low[1,points-1] * step) * (points - 1) / cycles
       let recharge_ns = recharge * 1e9
       let discharge_pct = 100 * (1 - recharge / period)
