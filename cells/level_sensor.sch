@@ -9,11 +9,14 @@ T {pull-down stack sets the trip against the pMOS} 360 -60 0 0 0.2 0.2 {}
 T {feedback, hysteresis and regeneration} 960 -60 0 0 0.2 0.2 {}
 T {strong n, switches early on the slow trip node} 1260 -60 0 0 0.2 0.2 {}
 T {drives the one-shot and the first divider} 1260 240 0 0 0.2 0.2 {}
+T {footer, no crowbar on accesses} 2460 -60 0 0 0.2 0.2 {}
+T {trip nodes high while off} 2760 -60 0 0 0.2 0.2 {}
 C {iopin.sym} -1200 -960 0 0 {name=p1 lab=BL}
 C {iopin.sym} -1200 -920 0 0 {name=p2 lab=BLB}
 C {opin.sym} -1200 -880 0 0 {name=p3 lab=S}
 C {iopin.sym} -1200 -840 0 0 {name=p4 lab=VDDP}
 C {iopin.sym} -1200 -800 0 0 {name=p5 lab=VSS}
+C {ipin.sym} -1200 -760 0 0 {name=p6 lab=EN}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=Ma1 L=0.5 W=8 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 2 0 {name=l1 lab=VDDP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=BL}
@@ -27,7 +30,7 @@ C {lab_pin.sym} 320 0 2 0 {name=l8 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=Ma3 L=0.5 W=1.28 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 2 0 {name=l9 lab=lower_a}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=BL}
-C {lab_pin.sym} 620 30 2 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 620 30 2 0 {name=l11 lab=foot_a}
 C {lab_pin.sym} 620 0 2 0 {name=l12 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Ma4 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 2 0 {name=l13 lab=VDDP}
@@ -57,7 +60,7 @@ C {lab_pin.sym} 2120 0 2 0 {name=l32 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mb3 L=0.5 W=1.28 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 2 0 {name=l33 lab=lower_b}
 C {lab_pin.sym} -20 300 0 0 {name=l34 lab=BLB}
-C {lab_pin.sym} 20 330 2 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 20 330 2 0 {name=l35 lab=foot_b}
 C {lab_pin.sym} 20 300 2 0 {name=l36 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=Mb4 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 270 2 0 {name=l37 lab=VDDP}
@@ -94,3 +97,23 @@ C {lab_pin.sym} 2120 270 2 0 {name=l61 lab=stack6}
 C {lab_pin.sym} 2080 300 0 0 {name=l62 lab=full_b}
 C {lab_pin.sym} 2120 330 2 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 2120 300 2 0 {name=l64 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=Maf L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -30 2 0 {name=lMafd lab=foot_a}
+C {lab_pin.sym} 2380 0 0 0 {name=lMafg lab=EN}
+C {lab_pin.sym} 2420 30 2 0 {name=lMafs lab=VSS}
+C {lab_pin.sym} 2420 0 2 0 {name=lMafb lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=Mbf L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 270 2 0 {name=lMbfd lab=foot_b}
+C {lab_pin.sym} 2380 300 0 0 {name=lMbfg lab=EN}
+C {lab_pin.sym} 2420 330 2 0 {name=lMbfs lab=VSS}
+C {lab_pin.sym} 2420 300 2 0 {name=lMbfb lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=Mau L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 -30 2 0 {name=lMaud lab=VDDP}
+C {lab_pin.sym} 2680 0 0 0 {name=lMaug lab=EN}
+C {lab_pin.sym} 2720 30 2 0 {name=lMaus lab=trip_a}
+C {lab_pin.sym} 2720 0 2 0 {name=lMaub lab=VDDP}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 300 0 0 {name=Mbu L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 270 2 0 {name=lMbud lab=VDDP}
+C {lab_pin.sym} 2680 300 0 0 {name=lMbug lab=EN}
+C {lab_pin.sym} 2720 330 2 0 {name=lMbus lab=trip_b}
+C {lab_pin.sym} 2720 300 2 0 {name=lMbub lab=VDDP}

@@ -395,9 +395,12 @@ set ls(full_p) {0.42 0.15 1}
 set ls(full_n) {1 0.15 1}
 set ls(nand_p) {3 0.15 1}
 set ls(nand_n) {3 0.15 1}
+set ls(foot) {2 0.15 1}
+set ls(hold) {0.42 0.15 1}
 
-proc level_sensor {p bl blb s} {
+proc level_sensor {p bl blb s en} {
     global ls
+    pair pfet {*}$ls(hold) [list $p.trip_a $en VDDP] [list $p.trip_b $en VDDP]
     pair pfetlvt {*}$ls(trip_p) [list $p.trip_a $bl VDDP] [list $p.trip_b $blb VDDP]
     pair pfet {*}$ls(full_p) [list $p.full_a $p.trip_a VDDP] [list $p.full_b $p.trip_b VDDP]
     pair pfet {*}$ls(nand_p) [list $s $p.full_a VDDP] [list $s $p.full_b VDDP]
@@ -406,7 +409,8 @@ proc level_sensor {p bl blb s} {
     pair nfet {*}$ls(full_n) [list $p.full_a $p.trip_a VSS] [list $p.full_b $p.trip_b VSS]
     pair nfet {*}$ls(trip_n) [list $p.trip_a $bl $p.lower_a] [list $p.trip_b $blb $p.lower_b]
     pair nfet {*}$ls(feedback) [list VDDP $p.trip_a $p.lower_a] [list VDDP $p.trip_b $p.lower_b]
-    pair nfet {*}$ls(trip_n) [list $p.lower_a $bl VSS] [list $p.lower_b $blb VSS]
+    pair nfet {*}$ls(trip_n) [list $p.lower_a $bl $p.foot_a] [list $p.lower_b $blb $p.foot_b]
+    pair nfet {*}$ls(foot) [list $p.foot_a $en VSS] [list $p.foot_b $en VSS]
 }
 
 # one-shot
@@ -482,7 +486,7 @@ proc tff {p ck rb q {flipped 0}} {
 precharge xpre PREB xid.y bl blb
 write_driver xwd WEN D bl blb
 sense_amp xsa SAE bl blb Q
-level_sensor xls bl blb s
+level_sensor xls bl blb s ten
 refill_load xrf bl blb
 monitor_switches xmc menc mencb bl blb
 monitor_caps xmc

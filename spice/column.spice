@@ -36,7 +36,7 @@ xsa SAE bl blb Q VDDP VSS sense_amp
 * monitor
 xmc menc mencb bl VDDP VSS monitor_cap
 xmcb menc mencb blb VDDP VSS monitor_cap
-xls bl blb s VDDP VSS level_sensor
+xls bl blb s VDDP VSS ten level_sensor
 xos s ten pulseb VDDP VSS one_shot
 xrf pulseb bl blb VDDP VSS refill
 

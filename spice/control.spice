@@ -78,9 +78,11 @@ xlp0 VSS VSS repd lp0 VDDP VSS nand3
 xlp1 VSS VSS repd lp1 VDDP VSS nand3
 xlp2 VSS VSS repd lp2 VDDP VSS nand3
 
-* word-line enable
+* word-line enable, ended early by a read's sense enable
 xok tmqb tmp okn VDDP VSS nand2
-xwlg repd AEN okn wlenb VDDP VSS nand3
+xokb okn okb VDDP VSS inv
+xokw okb sa1 okw VDDP VSS nor2
+xwlg repd AEN okw wlenb VDDP VSS nand3
 xwle wlenb WLEN VDDP VSS inv4
 
 * replica word line
@@ -101,10 +103,12 @@ xwg WLEN weq normal wenn VDDP VSS nand3
 xwen wenn WEN VDDP VSS inv4
 
 * sense enable, normal read once the replica word line is up
+* latched until CLK falls, since the word line it ends also ends saen
 xnti normal normalb VDDP VSS inv
 xrd weq normalb read VDDP VSS nor2
 xsg wlrep WLEN read saen VDDP VSS nand3
-xsa1 saen sa1 VDDP VSS inv
+xsl1 saen sab sa1 VDDP VSS nand2
+xsl2 ck AEN sa1 sab VDDP VSS nand3
 xsa2 sa1 sa2 VDDP VSS inv4
 xsae sa2 SAE VDDP VSS inv16
 .ends

@@ -164,6 +164,7 @@ end
 let failures = failures + (wl_prev_peak_v gt lo)
 
 * access timing, writes at e1 e2, reads at e3 e4 e9 e10
+* a read ends its word line at SAE, before CLK falls, so each fall is found from the rising edge
 let clk_to_wl_ns = 0
 let clk_to_sae_ns = 0
 let wl_to_sae_ns = 1
@@ -173,7 +174,7 @@ meas tran tc_w1 when v(clk)=half rise=1 td=69n
 meas tran tw_w1 when v(wl1)=half rise=1 td=69n
 meas tran tw10_w1 when v(wl1)=tenth rise=1 td=69n
 meas tran tp_w1 when v(preb)=half rise=1 td=69n
-meas tran tf10_w1 when v(wl1)=tenth fall=1 td=79n
+meas tran tf10_w1 when v(wl1)=tenth fall=1 td=69n
 meas tran tpf_w1 when v(preb)=half fall=1 td=79n
 let d = (tw_w1 - tc_w1) * 1e9
 if d gt clk_to_wl_ns
@@ -194,7 +195,7 @@ meas tran tc_w2 when v(clk)=half rise=1 td=89n
 meas tran tw_w2 when v(wl2)=half rise=1 td=89n
 meas tran tw10_w2 when v(wl2)=tenth rise=1 td=89n
 meas tran tp_w2 when v(preb)=half rise=1 td=89n
-meas tran tf10_w2 when v(wl2)=tenth fall=1 td=99n
+meas tran tf10_w2 when v(wl2)=tenth fall=1 td=89n
 meas tran tpf_w2 when v(preb)=half fall=1 td=99n
 let d = (tw_w2 - tc_w2) * 1e9
 if d gt clk_to_wl_ns
@@ -215,7 +216,7 @@ meas tran tc_r3 when v(clk)=half rise=1 td=109n
 meas tran tw_r3 when v(wl2)=half rise=1 td=109n
 meas tran tw10_r3 when v(wl2)=tenth rise=1 td=109n
 meas tran tp_r3 when v(preb)=half rise=1 td=109n
-meas tran tf10_r3 when v(wl2)=tenth fall=1 td=119n
+meas tran tf10_r3 when v(wl2)=tenth fall=1 td=109n
 meas tran tpf_r3 when v(preb)=half fall=1 td=119n
 let d = (tw_r3 - tc_r3) * 1e9
 if d gt clk_to_wl_ns
@@ -245,7 +246,7 @@ meas tran tc_r4 when v(clk)=half rise=1 td=129n
 meas tran tw_r4 when v(wl1)=half rise=1 td=129n
 meas tran tw10_r4 when v(wl1)=tenth rise=1 td=129n
 meas tran tp_r4 when v(preb)=half rise=1 td=129n
-meas tran tf10_r4 when v(wl1)=tenth fall=1 td=139n
+meas tran tf10_r4 when v(wl1)=tenth fall=1 td=129n
 meas tran tpf_r4 when v(preb)=half fall=1 td=139n
 let d = (tw_r4 - tc_r4) * 1e9
 if d gt clk_to_wl_ns
@@ -275,7 +276,7 @@ meas tran tc_r9 when v(clk)=half rise=1 td=229n
 meas tran tw_r9 when v(wl9)=half rise=1 td=229n
 meas tran tw10_r9 when v(wl9)=tenth rise=1 td=229n
 meas tran tp_r9 when v(preb)=half rise=1 td=229n
-meas tran tf10_r9 when v(wl9)=tenth fall=1 td=239n
+meas tran tf10_r9 when v(wl9)=tenth fall=1 td=229n
 meas tran tpf_r9 when v(preb)=half fall=1 td=239n
 let d = (tw_r9 - tc_r9) * 1e9
 if d gt clk_to_wl_ns
@@ -305,7 +306,7 @@ meas tran tc_r10 when v(clk)=half rise=1 td=249n
 meas tran tw_r10 when v(wl2)=half rise=1 td=249n
 meas tran tw10_r10 when v(wl2)=tenth rise=1 td=249n
 meas tran tp_r10 when v(preb)=half rise=1 td=249n
-meas tran tf10_r10 when v(wl2)=tenth fall=1 td=259n
+meas tran tf10_r10 when v(wl2)=tenth fall=1 td=249n
 meas tran tpf_r10 when v(preb)=half fall=1 td=259n
 let d = (tw_r10 - tc_r10) * 1e9
 if d gt clk_to_wl_ns

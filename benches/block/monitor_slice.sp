@@ -59,7 +59,7 @@ xpre preb vddp bl blb vddp 0 precharge
 xrefill pulseb bl blb vddp 0 refill
 xcap_bl men menb bl vddp 0 monitor_cap
 xcap_blb men menb blb vddp 0 monitor_cap
-xsense bl blb s vddp 0 level_sensor
+xsense bl blb s vddp 0 tmen level_sensor
 xshot s tmen pulseb vddp 0 one_shot
 xdiv1 s tmen q1 vddp 0 tff
 xdiv2 q1 tmen q2 vddp 0 tff
@@ -70,7 +70,7 @@ cmon mon 0 2f
 * second sensor on a slow triangle for its static thresholds
 vref ref_source 0 pwl(0 {vdd} 50n {0.2*vdd} 100n {vdd})
 rref ref_source ref 100
-xref ref vddp refs vddp 0 level_sensor
+xref ref vddp refs vddp 0 vddp level_sensor
 cref refs 0 10f
 
 * stored words and start state
