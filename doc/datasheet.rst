@@ -61,7 +61,7 @@ Ports
 Operation
 ---------
 
-A read registers the address on the rising edge of CLK. The word lines and the write drivers are enabled only after a replica of the address register and decoder has settled, so the previous row never turns on. The selected word line rises, SAE fires from a replica word line, and the sense amplifier's latch drives Q. When CLK falls the word line falls and the bitlines precharge. A write drives the bitlines from the registered D under the same enable.
+A read registers the address on the rising edge of CLK. The word lines and the write drivers are enabled only after a replica of the address register and decoder has settled, so the previous row never turns on. The selected word line rises, SAE fires from a replica word line, and the sense amplifier's latch drives Q. SAE is latched until CLK falls and ends the read's word line, so a read leaves a split of about 0.36 V on the bitlines at tt. When CLK falls the bitlines precharge. A write drives the bitlines from the registered D under the same enable.
 
 WE, TM and MCAP are cleared while READY is low. An access-enable flop, also cleared while READY is low, samples READY on the rising edge of CLK and alone enables the word lines, the write drivers and SAE. The word-line clamps are held by the always-on NAND of READY and the access enable. An access registered before the access enable is set does nothing.
 
@@ -90,7 +90,7 @@ Circuit
    * - Monitor capacitor
      - nMOS gate capacitance (nfet_01v8, 60/2 in 15 fingers), 0.92 pF a bitline in inversion, behind a transmission gate, with a 1/0.15 pMOS keeper.
    * - Level sensor
-     - A low-Vt Schmitt trigger per bitline into a NAND.
+     - A low-Vt Schmitt trigger per bitline into a NAND. A footer nMOS (2/0.15) under each trigger and a pull-up on its trip node, both driven by the column's test-mode enable, keep it still outside test mode.
    * - Divider
      - Four static toggle flip-flops, reset while test mode is off.
    * - Header
@@ -99,7 +99,7 @@ Circuit
 Timing and power
 ----------------
 
-Figures are from the schematic, in the sign-off run of ``signoff/colwear.toml`` unless marked as a block bench.
+Figures are from the clean-clone sign-off run of ``signoff/colwear.toml`` on the extracted column, unless marked as a block bench.
 
 .. list-table::
    :header-rows: 1
@@ -111,34 +111,70 @@ Figures are from the schematic, in the sign-off run of ``signoff/colwear.toml`` 
      - sf_hot
      - fs_cold
    * - CLK to Q, read (ns)
-     - 1.85
-     - 2.90
-     - 1.51
-     - 2.17
-     - 2.33
+     - 2.13
+     - 3.27
+     - 1.71
+     - 2.53
+     - 2.63
    * - CLK to selected word line 50 % (ns)
-     - 0.98
-     - 1.47
-     - 0.79
+     - 0.93
+     - 1.38
+     - 0.75
+     - 1.08
      - 1.14
-     - 1.21
    * - Bitline split at SAE (mV)
-     - 323
-     - 461
-     - 225
-     - 213
-     - 384
-   * - Monitor period, one column on a stiff VDDP (ns)
-     - 9.93
-     - 11.67
-     - 7.50
-     - 12.79
-     - 10.95
-   * - Frequency drop for a 50 mV access shift (%)
-     - 6.36
-     - 8.16
-     - 5.02
-     - 6.52
-     - 8.43
+     - 253
+     - 347
+     - 191
+     - 178
+     - 288
+   * - Monitor period, one enabled column in the macro (ns)
+     - 13.36
+     - 15.50
+     - 10.25
+     -
+     -
+   * - Frequency drop for a 50 mV access shift, in the macro (%)
+     - 6.92
+     - 7.25
+     - 6.57
+     -
+     -
+   * - Monitor period, column bench on a 2 ohm supply (ns)
+     - 12.87
+     - 14.74
+     - 10.01
+     - 17.48
+     - 13.41
+   * - Frequency drop for a 50 mV access shift, column bench (%)
+     - 6.04
+     - 7.58
+     - 5.07
+     - 6.33
+     - 7.76
+   * - Test-mode start, worst of three entry states (ns)
+     - 13.3
+     - 15.2
+     - 10.4
+     - 18.0
+     - 13.8
 
-Wake-up from EN to the first correct read is 37.7 ns at ss_cold with the worst CLK phase. READY follows EN by 15.8 ns at ss_cold and 11.1 ns at tt (block bench aon_tb). Power-down current is 1.20 uA at ff_hot, and active power at 50 MHz with alternating reads and writes is 0.73 mW at tt, over the 0.5 mW limit.
+Wake-up from EN to the first correct read is 38.26 ns at ss_cold with the worst CLK phase. READY follows EN by 15.8 ns at ss_cold and 11.1 ns at tt (block bench aon_tb). Power-down current is 1.21 uA at ff_hot. Active power at 50 MHz with alternating reads and writes is 0.787 mW at tt, over the 0.5 mW limit. In test mode one enabled column dips VDDP by 38 mV at tt. The monitor period ranges from 8.08 ns (ff, -40 C, 1.98 V) to 17.48 ns (sf_hot); MON is the period divided by 16.
+
+Areas
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+   * - Column, drawn
+     - 10.24 x 584.01 um
+     - 5981.5 um2
+   * - Bitcell, drawn
+     - 10.24 x 4.95 um
+     - 50.7 um2
+
+The decoder, control and always-on block are not drawn yet.

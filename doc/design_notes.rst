@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and the fix that was kept. Figures are from the schematic.
+Each entry is a failure met while designing, with its cause and the fix that was kept. Figures are from the schematic unless the entry names the extracted column.
 
 Array and column periphery
 --------------------------
@@ -49,7 +49,10 @@ Columns locked through the header
    With all 16 loops running, VDDP sagged from 1.77 V to 1.26 V at tt and the columns locked at 5.2 ns. The D register now loads on the edge that registers TM, and only the columns whose mask bit is 1 switch in their capacitors and run. The others keep their array precharge on through IDLEB. One column alone dips VDDP by 55 mV at tt and runs at its own period.
 
 Loop slower once drawn
-   The extracted column oscillates at 12.8 ns at tt against 9.7 ns for the schematic, and at 14.6 ns against 10.8 ns at ss_cold. The column is 578 um tall, and the sensor output (50 fF), the refill gate (51 fF), the one-shot's inner nodes (14 to 16 fF each) and the bitlines (63 and 70 fF) carry long wires. The fixed part of the period grew, so the drop for 50 mV is 6.0 % at tt against 6.3 % on the schematic. A shorter periphery with the loop cells side by side is the fix, and is not drawn yet.
+   The extracted column oscillates at 12.8 ns at tt against 9.7 ns for the schematic, and at 14.6 ns against 10.8 ns at ss_cold. The column is about 580 um tall, and the sensor output (50 fF), the refill gate (51 fF), the one-shot's inner nodes (14 to 16 fF each) and the bitlines (63 and 70 fF) carry long wires. The fixed part of the period grew, so the drop for 50 mV is 6.0 % at tt against 6.3 % on the schematic. A shorter periphery with the loop cells side by side is the fix, and is not drawn yet.
+
+Active power on the extracted column
+   The power bench, started from power-down with the words preloaded, gave 1.31 mW at tt on the extracted column against the 0.5 mW limit. The mean current of each of the last eight cycles was flat, so the keepers filling the monitor capacitors after wake-up were not the cause. A run that fed each block of the 16 columns from a source of its own showed the array precharge at 261 uA, which restores the bitlines, the level sensors at 199 uA, the sense amplifiers at 99 uA, the divider at 56 uA and the array, control and decoder at 117 uA. Every read held the word line for the whole high phase and so discharged a bitline fully, and each slow bitline swing drove the level sensor's Schmitt triggers through their crowbar region and clocked the first divider stage. A latch now holds SAE until CLK falls and ends a read's word line when SAE fires, which leaves a read split of about 0.36 V (1.02 mW). A footer on each Schmitt trigger and a pull-up on its trip node, both driven by the column's test-mode enable, keep the level sensor still outside test mode (0.787 mW). The rest is in the write bitlines, about 180 fF each once drawn, of which the sensor gates and the refill and switch drains are about half, in the sense amplifiers and in the clock. active_power stays in signoff/pending with 0.787 mW.
 
 Control and always-on
 ---------------------
@@ -70,7 +73,7 @@ Macro simulation
 ----------------
 
 Netlist expansion of the kit devices
-   The whole macro took over 200 s and 3.7 GB before its first analysis, and its first transient ran at 12 s a nanosecond. Each kit transistor expands into a subcircuit with every size bin of its model. The kit's own ngspice settings (``ngbehavior=hsa``, ``ng_nomodcheck``) cut the set-up to 26 s, and the KLU solver brought the transient to about 1.2 s a nanosecond. The macro still needs about 4.9 GB, so sign-off runs at most four simulations at once.
+   The whole macro took over 200 s and 3.7 GB before its first analysis, and its first transient ran at 12 s a nanosecond. Each kit transistor expands into a subcircuit with every size bin of its model. The kit's own ngspice settings (``ngbehavior=hsa``, ``ng_nomodcheck``) cut the set-up to 26 s, and the KLU solver brought the transient to about 1.2 s a nanosecond. The macro still needs about 4.9 GB with the schematic column and 6.4 GB with the extracted one, so sign-off runs at most three simulations at once.
 
 Threshold read on an undefined operating point
    The separation bench first read the shifted device's threshold from an operating point. Under mismatch three samples in ten settled the cell in the other state, and the reported shift was -38 or 239 mV instead of 100 mV. The threshold is now read 20 ps into a transient that starts from the cell states, with the precharge on.
@@ -86,6 +89,15 @@ Schematic fault invisible to the extracted column
 
 Simulation time of the extracted macro
    The extracted column runs about 1.5 times slower per simulated nanosecond than the schematic. ``.options bypass=1``, which skips devices whose terminal voltages have not moved, cut the read bench from 88 s to 68 s at ss_cold with the same access time to 0.1 ps. The separation bench now measures each word over one whole period after its word line rises in a single transient, which took a sample at ss_cold from 126 s to 47 s with the same separation within 1 %.
+
+Memory of the extracted macro
+   A macro run with the extracted column takes about 6.4 GB. Four at once ran this 23 GB machine out of memory and the kernel ended one of them, which voided its run. ``make check`` and the wake-up sweep run at most three macros at once (``JOBS``, ``--jobs``).
+
+Operating point of the powered-down macro
+   The power, wake-up, leakage and monitor_macro benches set every cell and the powered-down VDDP, bitlines and capacitors with ``.ic``. An operating point over all of these sat in gmin stepping for about 9 minutes. The benches start the transient with ``uic``, with the header gate also set to VDD so that the header starts off.
+
+Word-line fall found after the wrong edge
+   Once a read's word line ended at SAE, control_tb reported that the precharge came on 0.9 ns before the word line fell. The bench searched for the word-line fall after CLK fell, and so found the fall of a later access. It now searches from the rising edge of the access, and reports a 0.67 ns lag at tt.
 
 Wake-up run voided by expected misses
    The first sign-off run of the wake-up bench gave no figure. A Q bit that powers up at the value it will read never crosses mid-rail, so its ``meas ... LAST`` finds nothing and keeps -1 by design, and sign-off voids a run whose figure rests on a failed measure. The sixteen crossing measures are now listed in the bench's ``may_fail``, and the run gives 37.7 ns.

@@ -79,7 +79,7 @@ Plan review
      - A Schmitt threshold sigma of 25 mV spreads the period by 1.8 % between columns, more than a 100 mV cell moves a count.
      - medium
      - Spread between columns budgeted at 1 % (threshold sigma at most 8 mV).
-     - Mismatch run of the sensor threshold and one-shot width, and the logic bench with per-column offsets, not built yet.
+     - ``make spread``, 30 mismatch samples at tt outside CI: threshold sigma 3.05 mV, period spread 0.81 % (doc/verification.rst), offsets in model/column_offsets.csv. The logic bench with per-column offsets is not built yet.
    * - B4
      - At ss_cold the register, decode and word-line stages take 1.9 ns, so an SAE sized from the first budget fires on a half-risen word line.
      - medium
@@ -136,8 +136,8 @@ The first transistor-level cut was read as netlists and waveforms, and its prech
    * - C1
      - The precharge pMOS (36 um a bitline), the 12 um equalizer and their driver were sized to refill 0.92 pF in one pulse and switched with PREB on every access. The cell alone drew 0.50 pJ a cycle at tt, 0.40 mW for 16 columns, and active power was 0.73 mW.
      - high
-     - A small array precharge (1.5 um a bitline, 0.84 um equalizer) driven by PREB, and a refill pMOS on each bitline (36 um) driven by the one-shot alone, its gate at VDDP outside test mode.
-     - power at tt. The block bench benches/block/precharge_energy.sp prints the precharge energy a cycle.
+     - A small array precharge (1.5 um a bitline, 0.84 um equalizer) driven by PREB, and a refill pMOS on each bitline (36 um) driven by the one-shot alone, its gate at VDDP outside test mode. Once the column was drawn, a read's word line was also ended at SAE and the level sensor turned off outside test mode.
+     - power at tt: 0.787 mW on the extracted column, not met and listed in signoff/pending (doc/design_notes.rst). The block bench benches/block/precharge_energy.sp prints 0.041 pJ a cycle for the array precharge at tt.
    * - C2
      - All 16 loops refilled together through the 80 um header, so VDDP sagged from 1.77 V to 1.26 V at tt and the columns locked at 5.2 ns against 9.9 ns alone. A locked column cannot show its own cell.
      - high
@@ -161,5 +161,5 @@ The first transistor-level cut was read as netlists and waveforms, and its prech
    * - C6
      - The first cut took 236 simulation-minutes in CI, which does not fit a 2-core machine.
      - medium
-     - The read bench runs one column in transistors with the other 15 as their input capacitance, the function run is shorter, and the separation run measures two periods a cell.
+     - The read bench runs one column in transistors with the other 15 as their input capacitance, the function run is shorter, the separation run measures one period a cell in a single transient, and test mode runs one loop in monitor_macro.
      - doc/verification.rst sums the CPU time of every bench of the clean-clone run against 150 minutes.

@@ -121,11 +121,10 @@ let state = selected
 set state = "$&state"
 echo "state = $state"
 
-* static thresholds: loop stopped, discharging bitline forced through 1 ohm
-alter rtmen = 1t
-alter rtmen_off = 200
-alter rforce_bl = 1
-alter rforce_blb = 1
+* static thresholds: bitlines forced through 1 mohm, which the refill pulses cannot move
+* the sensor is off without TMEN, so the loop keeps running
+alter rforce_bl = 1m
+alter rforce_blb = 1m
 tran 0.1n 420n
 let half = v(vdd)[0]/2
 if $state = 0
@@ -145,8 +144,6 @@ set vl = "$&vl"
 set missed = "$&missed"
 
 * loop, bitlines free
-alter rtmen = 200
-alter rtmen_off = 1t
 alter rforce_bl = 1t
 alter rforce_blb = 1t
 tran 0.02n 150n
