@@ -90,6 +90,9 @@ Schematic fault invisible to the extracted column
 Simulation time of the extracted macro
    The extracted column runs about 1.5 times slower per simulated nanosecond than the schematic. ``.options bypass=1``, which skips devices whose terminal voltages have not moved, cut the read bench from 88 s to 68 s at ss_cold with the same access time to 0.1 ps. The separation bench now measures each word over one whole period after its word line rises in a single transient, which took a sample at ss_cold from 126 s to 47 s with the same separation within 1 %.
 
+Spread bench stopped by the gated sensor
+   The spread bench read the level sensor's static thresholds with TMEN low, to stop the loop, and the bitline forced through 1 ohm. Once the sensor was turned off outside test mode, it never switched there and every sample lost its thresholds. The bench now keeps TMEN high and forces the bitlines through 1 mohm, which the refill pulses cannot move.
+
 Memory of the extracted macro
    A macro run with the extracted column takes about 6.4 GB. Four at once ran this 23 GB machine out of memory and the kernel ended one of them, which voided its run. ``make check`` and the wake-up sweep run at most three macros at once (``JOBS``, ``--jobs``).
 
