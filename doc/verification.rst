@@ -261,7 +261,7 @@ Planted faults
 CPU time
 --------
 
-Seconds of one run, from the clean-clone ``.ci/run`` with three simulations at once on an 8-core machine (each ngspice run is single-threaded, so a run's wall time is its CPU time). The whole ``.ci/run`` took 48.4 minutes of wall time and 138.5 minutes of CPU (user and system, every configuration and planted fault included), within the 150 simulation-minutes. A macro run with the extracted column needs about 6.4 GB, which sets the limit of three at once.
+Seconds of one run, from the clean-clone ``.ci/run`` with three simulations at once on an 8-core machine (each ngspice run is single-threaded, so a run's wall time is its CPU time). The whole ``.ci/run`` took 48.4 minutes of wall time and 138.5 minutes of CPU (user and system, every configuration and planted fault included), within the 150 simulation-minutes. A repeat on the commit that recorded these results gave the same figures in 44.7 minutes of wall time and 126.9 minutes of CPU. A macro run with the extracted column needs about 6.4 GB, which sets the limit of three at once.
 
 .. list-table::
    :header-rows: 1
