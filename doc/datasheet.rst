@@ -61,7 +61,7 @@ Ports
 Operation
 ---------
 
-A read registers the address on the rising edge of CLK. The word lines and the write drivers are enabled only after a replica of the address register and decoder has settled, so the previous row never turns on. The selected word line rises, SAE fires from a replica word line, and the sense amplifier's latch drives Q. SAE is latched until CLK falls and ends the read's word line, so a read leaves a split of about 0.36 V on the bitlines at tt. When CLK falls the bitlines precharge. A write drives the bitlines from the registered D under the same enable.
+A read registers the address on the rising edge of CLK. The word lines and the write drivers are enabled only after a replica of the address register and decoder has settled, so the previous row never turns on. The selected word line rises, SAE fires from a replica word line, and the sense amplifier's latch drives Q. SAE is latched until CLK falls and ends the read's word line, so a read leaves a split of about 0.36 V on the bitlines at tt (power bench, extracted column). When CLK falls the bitlines precharge. A write drives the bitlines from the registered D under the same enable.
 
 WE, TM and MCAP are cleared while READY is low. An access-enable flop, also cleared while READY is low, samples READY on the rising edge of CLK and alone enables the word lines, the write drivers and SAE. The word-line clamps are held by the always-on NAND of READY and the access enable. An access registered before the access enable is set does nothing.
 
@@ -159,7 +159,7 @@ Figures are from the clean-clone sign-off run of ``signoff/colwear.toml`` on the
      - 18.0
      - 13.8
 
-Wake-up from EN to the first correct read is 38.26 ns at ss_cold with the worst CLK phase. READY follows EN by 15.8 ns at ss_cold and 11.1 ns at tt (block bench aon_tb). Power-down current is 1.21 uA at ff_hot. Active power at 50 MHz with alternating reads and writes is 0.787 mW at tt, over the 0.5 mW limit. In test mode one enabled column dips VDDP by 38 mV at tt. The monitor period ranges from 8.08 ns (ff, -40 C, 1.98 V) to 17.48 ns (sf_hot); MON is the period divided by 16.
+Wake-up from EN to the first correct read is 38.26 ns at ss_cold with the worst CLK phase. READY follows EN by 15.8 ns at ss_cold and 11.1 ns at tt (block bench aon_tb, schematic). Power-down current is 1.21 uA at ff_hot. Active power at 50 MHz with alternating reads and writes is 0.787 mW at tt, over the 0.5 mW limit. In test mode one enabled column dips VDDP by 38 mV at tt. The monitor period ranges from 8.08 ns (ff, -40 C, 1.98 V, ``make crossings``) to 17.48 ns (sf_hot), both on the column bench with the extracted column; MON is the period divided by 16.
 
 Areas
 -----

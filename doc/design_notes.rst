@@ -52,7 +52,7 @@ Loop slower once drawn
    The extracted column oscillates at 12.8 ns at tt against 9.7 ns for the schematic, and at 14.6 ns against 10.8 ns at ss_cold. The column is about 580 um tall, and the sensor output (50 fF), the refill gate (51 fF), the one-shot's inner nodes (14 to 16 fF each) and the bitlines (63 and 70 fF) carry long wires. The fixed part of the period grew, so the drop for 50 mV is 6.0 % at tt against 6.3 % on the schematic. A shorter periphery with the loop cells side by side is the fix, and is not drawn yet.
 
 Active power on the extracted column
-   The power bench, started from power-down with the words preloaded, gave 1.31 mW at tt on the extracted column against the 0.5 mW limit. The mean current of each of the last eight cycles was flat, so the keepers filling the monitor capacitors after wake-up were not the cause. A run that fed each block of the 16 columns from a source of its own showed the array precharge at 261 uA, which restores the bitlines, the level sensors at 199 uA, the sense amplifiers at 99 uA, the divider at 56 uA and the array, control and decoder at 117 uA. Every read held the word line for the whole high phase and so discharged a bitline fully, and each slow bitline swing drove the level sensor's Schmitt triggers through their crowbar region and clocked the first divider stage. A latch now holds SAE until CLK falls and ends a read's word line when SAE fires, which leaves a read split of about 0.36 V (1.02 mW). A footer on each Schmitt trigger and a pull-up on its trip node, both driven by the column's test-mode enable, keep the level sensor still outside test mode (0.787 mW). The rest is in the write bitlines, about 180 fF each once drawn, of which the sensor gates and the refill and switch drains are about half, in the sense amplifiers and in the clock. active_power stays in signoff/pending with 0.787 mW.
+   The power bench, started from power-down with the words preloaded, gave 1.31 mW at tt on the extracted column against the 0.5 mW limit. The mean current of each of the last eight cycles was flat, so the keepers filling the monitor capacitors after wake-up were not the cause. A copy of the power bench that fed each block of the 16 extracted columns from a source of its own (a one-off diagnostic run, not kept) showed the array precharge at 261 uA, which restores the bitlines, the level sensors at 199 uA, the sense amplifiers at 99 uA, the divider at 56 uA and the array, control and decoder at 117 uA. Every read held the word line for the whole high phase and so discharged a bitline fully, and each slow bitline swing drove the level sensor's Schmitt triggers through their crowbar region and clocked the first divider stage. A latch now holds SAE until CLK falls and ends a read's word line when SAE fires, which leaves a read split of about 0.36 V (1.02 mW). A footer on each Schmitt trigger and a pull-up on its trip node, both driven by the column's test-mode enable, keep the level sensor still outside test mode (0.787 mW). The rest is in the write bitlines, about 180 fF each once drawn (estimated from that run's precharge current), of which the sensor gates and the refill and switch drains are about half, in the sense amplifiers and in the clock. active_power stays in signoff/pending with 0.787 mW.
 
 Control and always-on
 ---------------------

@@ -144,13 +144,13 @@ The benches in ``benches/block/`` check one block group on its own (``make block
    * - array_rw
      - 16 cells with write driver and sense amplifier, a bench precharge, writes and reads of neighbouring words
    * - monitor_slice
-     - 16 cells with precharge and monitor, period, discharge share, start-up, divider (9.58 ns at tt with the gated level sensor)
+     - 16 cells with precharge and monitor, period, discharge share, start-up, divider (9.58 ns at tt with the gated level sensor, schematic)
    * - control_tb
-     - control and decoder, previous-row glitch, access-enable clear with CLK parked high and the flop forced to 1, address hold in test mode, precharge-only cycle, precharge after the word line falls (0 failures at tt, 0.67 ns lag)
+     - control and decoder, previous-row glitch, access-enable clear with CLK parked high and the flop forced to 1, address hold in test mode, precharge-only cycle, precharge after the word line falls (0 failures at tt, 0.67 ns lag, schematic)
    * - aon_tb
      - header, wake timer, READY, VDDP settling, power-down current
    * - precharge_energy
-     - the array precharge toggled by PREB at 50 MHz with the bitlines at VDD: 0.041 pJ a cycle at tt (0.50 pJ for the first cut's precharge)
+     - the array precharge toggled by PREB at 50 MHz with the bitlines at VDD: 0.041 pJ a cycle at tt on the schematic cell (0.50 pJ for the first cut's precharge)
    * - column_inputs
      - input capacitance of the column on its word lines and control nets, which spice/column_load.spice carries for the read bench
    * - spread

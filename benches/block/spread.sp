@@ -85,7 +85,6 @@ rwl15 wl15_s wl15 200
 cwl15 wl15 0 120f
 vtmen tmen_s 0 pwl(0 0 2n 0 2.1n {vdd})
 rtmen tmen_s tmen 200
-rtmen_off tmen 0 1t
 vmen men_s 0 pwl(0 0 2n 0 2.1n {vdd})
 rmen men_s men 200
 cq q 0 10f
