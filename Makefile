@@ -85,3 +85,27 @@ build/cells/column_flat.spice: spice/column.spice $(NETLISTS)
 
 layout-png: build/layout/column.gds
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/column.gds doc/column_layout.png
+
+# model inputs, long records, plots and the sequencer's flow, outside CI
+ARRAYS ?= 100000
+
+.PHONY: model-inputs records plots flow logic
+
+model-inputs: netlists layout
+	python3 scripts/model_inputs.py --out build/model_inputs --jobs $(RECORD_JOBS)
+
+records:
+	python3 scripts/records.py --out build/records --arrays $(ARRAYS) --jobs $(RECORD_JOBS)
+
+# monitor and separation plots read the model-inputs runs
+plots: netlists layout
+	python3 scripts/plot_results.py monitor --out doc/monitor_frequency.png
+	python3 scripts/plot_results.py separation --out doc/separation.png
+	python3 scripts/plot_results.py read --out doc/read_waveform.png
+	python3 scripts/plot_results.py wakeup --out doc/wakeup_waveform.png
+
+flow:
+	python3 scripts/flow.py
+
+logic:
+	python3 scripts/logic.py

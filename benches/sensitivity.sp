@@ -123,9 +123,9 @@ alter @m.xdut.xr3.xm1.msky130_fd_pr__nfet_01v8[delvto] = $old
 * as drawn
 tran 0.05n 170n
 let half = v(vdd)[0]/2
-meas tran ta when v(xdut.s)=half rise=3
-meas tran tb when v(xdut.s)=half rise=8
-let period = (tb - ta)/5
+meas tran ta when v(xdut.s)=half rise=2
+meas tran tb when v(xdut.s)=half rise=5
+let period = (tb - ta)/3
 set period0 = "$&period"
 let period_ns = period*1e9
 echo "period_ns = $&period_ns"
@@ -134,9 +134,9 @@ echo "period_ns = $&period_ns"
 alter @m.xdut.xr3.xm1.msky130_fd_pr__nfet_01v8[delvto] = $old + 0.05
 tran 0.05n 170n
 let half = v(vdd)[0]/2
-meas tran ta when v(xdut.s)=half rise=3
-meas tran tb when v(xdut.s)=half rise=8
-let period = (tb - ta)/5
+meas tran ta when v(xdut.s)=half rise=2
+meas tran tb when v(xdut.s)=half rise=5
+let period = (tb - ta)/3
 let period_ns = period*1e9
 echo "shifted_period_ns = $&period_ns"
 let drop_pct = 100*(1 - $period0/period)

@@ -360,12 +360,12 @@ def power_bench(cells):
     The words read are preloaded, and the first three pairs are left out of the mean."""
     words = [pattern(word) for word in range(WORDS)]
     stim = Stimulus()
-    wake(stim, 16)
-    for index in range(7):
+    wake(stim, 12)
+    for index in range(5):
         stim.cycle(2 + 2 * index, address=8 + index % 4, write=1, data=pattern(index % 4) ^ 0xFFFF)
         stim.cycle(3 + 2 * index, address=index % 4, write=0)
     # the window opens once the keepers have filled the monitor capacitors after wake-up
-    start, stop = rise(8), rise(16)
+    start, stop = rise(8), rise(12)
     lines = header("colwear active power, reads and writes alternating at 50 MHz", cells)
     lines += stim.sources()
     lines += ["", "* powered down, holding the words read in the window"] + cell_states(words) + powered_down()

@@ -2,7 +2,8 @@
 """Separation of a shifted cell from the healthy cells of its column, in units of their sigma.
 
 Reads the cell periods that benches/separation.sp prints into run.log and prints
-separation_sigma = (mean of the healthy frequencies - shifted frequency) / their standard deviation.
+separation_sigma = (mean of the healthy frequencies - shifted frequency) / their standard deviation,
+with the healthy sigma and the shifted cell's drop in percent of the healthy mean.
 """
 
 import math
@@ -56,14 +57,20 @@ def parse(text):
     return periods, shifted
 
 
-def separation(periods, shifted):
+def spread(periods, shifted):
+    """Mean and sample sigma of the healthy frequencies, and the shifted cell's frequency."""
     frequencies = {word: 1.0 / period for word, period in periods.items()}
     healthy = [value for word, value in frequencies.items() if word != shifted]
     mean = sum(healthy) / len(healthy)
     sigma = math.sqrt(sum((value - mean) ** 2 for value in healthy) / (len(healthy) - 1))
     if sigma == 0:
         raise InputError("healthy cells have no spread, so sigma is undefined")
-    return (mean - frequencies[shifted]) / sigma
+    return mean, sigma, frequencies[shifted]
+
+
+def separation(periods, shifted):
+    mean, sigma, weak = spread(periods, shifted)
+    return (mean - weak) / sigma
 
 
 def main(argv):
@@ -75,11 +82,13 @@ def main(argv):
     try:
         with open(path) as handle:
             periods, shifted = parse(handle.read())
-        value = separation(periods, shifted)
+        mean, sigma, weak = spread(periods, shifted)
     except (OSError, InputError) as error:
         print(f"separation: {error}", file=sys.stderr)
         return 1
-    print(f"separation_sigma = {value:.4f}")
+    print(f"healthy_sigma_pct = {100 * sigma / mean:.4f}")
+    print(f"shifted_drop_pct = {100 * (1 - weak / mean):.4f}")
+    print(f"separation_sigma = {(mean - weak) / sigma:.4f}")
     return 0
 
 

@@ -103,12 +103,13 @@ xwg WLEN weq normal wenn VDDP VSS nand3
 xwen wenn WEN VDDP VSS inv4
 
 * sense enable, normal read once the replica word line is up
-* latched until CLK falls, since the word line it ends also ends saen
+* latched until the replica clears after CLK falls, since the word line it ends also ends saen;
+* a latch cleared by CLK itself let WLEN pulse before the replica fell
 xnti normal normalb VDDP VSS inv
 xrd weq normalb read VDDP VSS nor2
 xsg wlrep WLEN read saen VDDP VSS nand3
 xsl1 saen sab sa1 VDDP VSS nand2
-xsl2 ck AEN sa1 sab VDDP VSS nand3
+xsl2 repd AEN sa1 sab VDDP VSS nand3
 xsa2 sa1 sa2 VDDP VSS inv4
 xsae sa2 SAE VDDP VSS inv16
 .ends

@@ -17,11 +17,15 @@ def log(periods, shifted=7):
     return "\n".join(lines) + "\n"
 
 
-def figure(result):
+def figures(result):
     assert result.returncode == 0, result.stderr
-    name, value = result.stdout.strip().split(" = ")
-    assert name == "separation_sigma"
-    return float(value)
+    pairs = [line.split(" = ") for line in result.stdout.strip().splitlines()]
+    assert [name for name, _ in pairs] == ["healthy_sigma_pct", "shifted_drop_pct", "separation_sigma"]
+    return {name: float(value) for name, value in pairs}
+
+
+def figure(result):
+    return figures(result)["separation_sigma"]
 
 
 def healthy_periods():
@@ -36,6 +40,15 @@ def test_known_answer(tmp_path):
     (tmp_path / "run.log").write_text(log(periods))
     sigma = (14 * 0.01 ** 2 / 14) ** 0.5
     assert figure(run(tmp_path)) == pytest.approx(0.1 / sigma, rel=1e-3)
+
+
+def test_spread_and_drop_in_percent(tmp_path):
+    healthy = healthy_periods()
+    periods = healthy[:7] + [1.0 / 0.9] + healthy[7:]
+    (tmp_path / "run.log").write_text(log(periods))
+    found = figures(run(tmp_path))
+    assert found["healthy_sigma_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert found["shifted_drop_pct"] == pytest.approx(10.0, rel=1e-3)
 
 
 def test_faster_shifted_cell_is_negative(tmp_path):
