@@ -61,11 +61,84 @@ Ports
 Operation
 ---------
 
-A read registers the address on the rising edge of CLK. The word lines and the write drivers are enabled only after a replica of the address register and decoder has settled, so the previous row never turns on. The selected word line rises, SAE fires from a replica word line, and the sense amplifier's latch drives Q. SAE is latched until CLK falls and ends the read's word line, so a read leaves a split of about 0.36 V on the bitlines at tt (power bench, extracted column). When CLK falls the bitlines precharge. A write drives the bitlines from the registered D under the same enable.
+A read registers the address on the rising edge of CLK. The word lines and the write drivers are enabled only after a replica of the address register and decoder has settled, so the previous row never turns on. The selected word line rises, SAE fires from a replica word line, and the sense amplifier's latch drives Q. SAE ends the read's word line and is latched until the replica of the address path clears after CLK falls, so no word line rises again as the precharge turns on, and a read leaves only a partial split on the bitlines (see the read waveform under Plots). When CLK falls the bitlines precharge. A write drives the bitlines from the registered D under the same enable.
 
 WE, TM and MCAP are cleared while READY is low. An access-enable flop, also cleared while READY is low, samples READY on the rising edge of CLK and alone enables the word lines, the write drivers and SAE. The word-line clamps are held by the always-on NAND of READY and the access enable. An access registered before the access enable is set does nothing.
 
 In test mode the addressed word line stays on, and the D register, which also loads on the edge that registers TM, holds a column mask. In an enabled column the array precharge is released, the monitor capacitors are switched onto the bitlines, and the selected cell discharges one bitline. A Schmitt trigger on each bitline and a NAND form the level sensor, which fires the one-shot, and the pulse recharges both bitlines through the column's refill pMOS. The one-shot also fires when the column is enabled and fires again while the sensor still reports a low bitline. The divider counts rising edges of the sensor, one for each discharge, so a re-fired pulse is never counted. A column whose mask bit is 0 keeps its array precharge on, its capacitors held at VDDP and its MON low, so its bitlines stay high and carry a steady read current. One column is enabled at a time for a measurement, because loops that share VDDP pull one another. The monitor capacitors are held at VDDP by a pMOS keeper while switched off, which fills them while VDDP rises at wake-up. The first cycle after TM falls only precharges. Writing 0 and then 1 into the measured word measures both halves of every cell.
+
+Self-test sequencer
+-------------------
+
+rtl/sequencer.sv sits between the host and the macro and runs the read-current test of every cell. It is synthesised logic on sky130_fd_sc_hd cells, clocked by the macro's CLK.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - CLK
+     - in
+     - 1
+     - The macro's clock, 50 MHz.
+   * - RST_N
+     - in
+     - 1
+     - Asynchronous reset, active low. It is not synchronised inside: release it synchronously to CLK.
+   * - START
+     - in
+     - 1
+     - Starts a test when high in a cycle while the sequencer is idle.
+   * - LIMIT
+     - in
+     - 11
+     - A count below LIMIT marks its word weak. Held steady by the host during a test.
+   * - READY
+     - in
+     - 1
+     - The macro's READY, through a two-flop synchroniser.
+   * - MON
+     - in
+     - 16
+     - The macro's MON. Only the measured column's bit is used, through a two-flop synchroniser.
+   * - HOST_A, HOST_WE, HOST_D, HOST_TM, HOST_MCAP
+     - in
+     - 4, 1, 16, 1, 1
+     - The host's access, passed to the macro while the sequencer is idle.
+   * - A, WE, D, TM, MCAP
+     - out
+     - 4, 1, 16, 1, 1
+     - To the macro: the host's signals while idle, the sequencer's own while BUSY. Combinational from the state register and the host inputs.
+   * - BUSY
+     - out
+     - 1
+     - High from START until the test completes or stops.
+   * - DONE
+     - out
+     - 1
+     - Set when a test completes, cleared by the next START.
+   * - ABORTED
+     - out
+     - 1
+     - Set when READY falls while BUSY after the writes have begun, cleared by the next START. WEAK then keeps its value from before the test.
+   * - WEAK
+     - out
+     - 16
+     - One bit a word: a count of one of its 32 cell halves fell below LIMIT. Loaded only when a test completes.
+
+A test runs in this order:
+
+#. START moves the sequencer from idle to waiting for READY; it waits as long as READY is low.
+#. It writes 0 to the 16 words, one word a cycle.
+#. For each word and each column in turn it raises TM with MCAP, with the word on A and a one-hot mask of the column on D, waits 8 cycles for the loop to start, counts rising edges of that column's synchronised MON over 4096 cycles, lowers TM, idles one cycle, and compares the count with LIMIT. The count saturates at 2047.
+#. It writes 1 to the 16 words and repeats the 256 windows.
+#. It loads WEAK, sets DONE and returns to idle.
+
+A test takes 2,102,306 cycles from START with READY up, 42.0 ms at 50 MHz. One column runs at a time, so no loop pulls another through VDDP. The count is the sensor's edges divided by 16 over the window, 4096 T_CLK / (16 T_period): 397 at tt for the typical 12.9 ns period, 291 at sf_hot and 507 at ff_hot (model). The count's own noise is far below one count: a period jitter of 2 ps (see Model) over the 6,350 sensor periods of a window at tt moves the last edge by about 0.17 ns, under 0.001 of a MON period, so the ±1 of counting edges in a fixed window dominates.
+
+LIMIT is the host's. The long records (doc/verification.rst) assume LIMIT = floor(N_nom (1 - m)), where N_nom is the healthy count at the part's corner and m is half the frequency drop of a cell with a 100 mV access shift, so LIMIT sits midway between a healthy and a shifted cell. This gives LIMIT 374 at tt, 321 at ss_cold, 482 at ff_hot, 274 at sf_hot and 353 at fs_cold. As N_nom moves by 75 % over the corners, LIMIT must follow the part's temperature and supply. At the midpoint LIMIT a 100 mV cell is missed 0.16 to 0.35 % of the time, and 2.8 to 4.1 % of healthy words are flagged, so about 40 % of arrays show at least one healthy word as weak (model, 100,000 arrays a corner). A weak word is therefore a candidate to be measured again, not a proven failure.
 
 Circuit
 -------
@@ -99,7 +172,7 @@ Circuit
 Timing and power
 ----------------
 
-Figures are from the clean-clone sign-off run of ``signoff/colwear.toml`` on the extracted column, unless marked as a block bench.
+Figures are from the clean-clone sign-off run of ``signoff/colwear.toml`` (the commit that added the model, the sequencer and its flow) on the extracted column, unless marked otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -111,47 +184,65 @@ Figures are from the clean-clone sign-off run of ``signoff/colwear.toml`` on the
      - sf_hot
      - fs_cold
    * - CLK to Q, read (ns)
-     - 2.13
-     - 3.27
-     - 1.71
-     - 2.53
-     - 2.63
-   * - CLK to selected word line 50 % (ns)
-     - 0.93
-     - 1.38
-     - 0.75
-     - 1.08
-     - 1.14
-   * - Bitline split at SAE (mV)
-     - 253
+     - 2.15
+     - 3.28
+     - 1.72
+     - 2.55
+     - 2.65
+   * - CLK to selected word line 50 %, later of the two reads (ns)
+     - 0.95
+     - 1.40
+     - 0.77
+     - 1.10
+     - 1.16
+   * - Bitline split at SAE, smaller of the two reads (mV)
+     - 251
      - 347
-     - 191
+     - 192
      - 178
      - 288
    * - Monitor period, one enabled column in the macro (ns)
-     - 13.36
-     - 15.50
-     - 10.25
+     - 13.44
+     - 15.48
+     - 10.34
      -
      -
    * - Frequency drop for a 50 mV access shift, in the macro (%)
-     - 6.92
-     - 7.25
-     - 6.57
+     - 5.50
+     - 7.74
+     - 5.31
      -
      -
    * - Monitor period, column bench on a 2 ohm supply (ns)
-     - 12.87
-     - 14.74
-     - 10.01
+     - 12.86
+     - 14.73
+     - 10.02
      - 17.48
      - 13.41
    * - Frequency drop for a 50 mV access shift, column bench (%)
-     - 6.04
-     - 7.58
-     - 5.07
-     - 6.33
-     - 7.76
+     - 6.10
+     - 7.61
+     - 5.04
+     - 6.32
+     - 7.79
+   * - Model period at a 50 mV shift against the column (%, model bench)
+     - 0.11
+     - 0.13
+     - 0.47
+     - 0.10
+     - 0.38
+   * - Period jitter, one sigma (ps, estimate from .noise of the level sensor schematic over the column's slew)
+     - 2.10
+     - 1.35
+     - 3.03
+     - 3.72
+     - 2.00
+   * - Healthy count in a 4096-cycle window (model)
+     - 397
+     - 345
+     - 507
+     - 291
+     - 381
    * - Test-mode start, worst of three entry states (ns)
      - 13.3
      - 15.2
@@ -159,7 +250,120 @@ Figures are from the clean-clone sign-off run of ``signoff/colwear.toml`` on the
      - 18.0
      - 13.8
 
-Wake-up from EN to the first correct read is 38.26 ns at ss_cold with the worst CLK phase. READY follows EN by 15.8 ns at ss_cold and 11.1 ns at tt (block bench aon_tb, schematic). Power-down current is 1.21 uA at ff_hot. Active power at 50 MHz with alternating reads and writes is 0.787 mW at tt, over the 0.5 mW limit. In test mode one enabled column dips VDDP by 38 mV at tt. The monitor period ranges from 8.08 ns (ff, -40 C, 1.98 V, ``make crossings``) to 17.48 ns (sf_hot), both on the column bench with the extracted column; MON is the period divided by 16.
+Wake-up from EN to the first correct read is 38.28 ns at ss_cold with the worst CLK phase. READY follows EN by 15.8 ns at ss_cold and 11.1 ns at tt (block bench aon_tb, schematic). Power-down current is 1.21 uA at ff_hot. Active power at 50 MHz with alternating reads and writes is 0.714 mW at tt, over the 0.5 mW limit. In test mode one enabled column dips VDDP by 38 mV at tt. The monitor period ranges from 8.08 ns (ff, -40 C, 1.98 V, ``make crossings``) to 17.48 ns (sf_hot), both on the column bench with the extracted column; MON is the period divided by 16. The period budget of 16 ns holds at ss_cold (14.73 ns); sf_hot runs longer, which the count's 11 bits cover (291 counts).
+
+The sequencer, routed by the stock OpenROAD flow on sky130hd, has 542 cells after synthesis (4198 um2) and 5528 um2 of placed cells on a 93.6 x 93.6 um die. Its worst setup slack with a 5 % derate is 10.64 ns at the slow corner (ss, 100 C, 1.60 V) and its worst hold slack 0.130 ns, the removal of RST_N at the slow corner (flow bench).
+
+Model
+-----
+
+model/colwear_model.sv is a real-number SystemVerilog model of the macro with its ports, for records too long for SPICE. It reads and writes, keeps its data while EN is low, raises READY t_ready after EN and drives Q t_access after the clock edge of a read. In test mode each enabled column runs its loop: the selected cell discharges the bitline and monitor capacitance from the refill top v_top to the sensor's falling threshold v_low, and a fixed time for sensor, one-shot and refill follows.
+
+.. code-block:: text
+
+   I(v)     = beta (v_ov - dvt)^alpha (1 + lambda (v - v_low))
+   t_dis    = (c_bitline + c_mon) ln(1 + lambda (v_top - v_low)) / (lambda beta (v_ov - dvt)^alpha)
+   T        = (t_fixed + t_dis) (1 + offset) + jitter N(0, 1)
+   MON      = sensor edges / 16
+
+dvt is the shift of the conducting access device, set per cell half, and offset the column's period offset, set per column. The model bench fits the parameters at each corner: the read current of the drawn cell inside the extracted column with its bitline forced (shifts of 0, 100 and 150 mV), the level sensor's thresholds on a slow triangle (schematic), the capacitance from a discharge of the extracted column at a fixed current equal to the cell's, the bare bitline from the same discharge with the monitor capacitors off, and the fixed time from that discharge. It then compares the model with the extracted column at a 50 mV shift, which the fit does not use.
+
+The jitter is an estimate from .noise, since ngspice's transient is noiseless: the level sensor's output noise at its falling trip point, referred to its input by the sensor's gain there and divided by the bitline's slew at the trip, times the square root of 2 for the two trips that bound a period.
+
+.. list-table:: Model parameters, model bench on the extracted column (``make model-inputs``, model/params)
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - beta (uA/V^alpha)
+     - 75.4
+     - 79.9
+     - 67.0
+     - 52.8
+     - 88.4
+   * - v_ov (V)
+     - 0.942
+     - 0.756
+     - 1.114
+     - 0.885
+     - 0.739
+   * - alpha
+     - 1.308
+     - 1.296
+     - 1.314
+     - 1.243
+     - 1.333
+   * - lambda (1/V)
+     - 0.0608
+     - 0.0715
+     - 0.0690
+     - 0.0793
+     - 0.0570
+   * - v_low, sensor falling threshold (V)
+     - 1.152
+     - 0.914
+     - 1.433
+     - 1.038
+     - 1.061
+   * - v_top, refill top (V)
+     - 1.802
+     - 1.620
+     - 1.982
+     - 1.624
+     - 1.614
+   * - c_mon (fF)
+     - 1000
+     - 802
+     - 1017
+     - 993
+     - 1013
+   * - c_bitline (fF)
+     - 144
+     - 138
+     - 154
+     - 145
+     - 141
+   * - t_fixed (ns)
+     - 2.447
+     - 3.172
+     - 1.917
+     - 3.186
+     - 2.817
+   * - jitter, one sigma a period (ps)
+     - 2.10
+     - 1.35
+     - 3.03
+     - 3.72
+     - 2.00
+
+Plots
+-----
+
+Each plot is drawn by ``scripts/plot_results.py`` (``make plots``) from the run named under it.
+
+.. figure:: monitor_frequency.png
+
+   Monitor frequency against the access-nMOS threshold shift at every corner. Lines: the model with the parameters above; points: the extracted column in the model bench as drawn and at +50 mV (``make model-inputs``).
+
+.. figure:: separation.png
+
+   Period of every word against its column's healthy mean, with word 7's access device 100 mV higher, 10 mismatch samples a corner (separation bench, extracted column, ``make model-inputs``).
+
+.. figure:: read_waveform.png
+
+   A read of word 0, which holds zeros, at the edge at 110 ns, after a read of word 1, then a read of word 1, which holds ones, at 130 ns (read bench at tt, extracted column 0 with the other 15 columns as loads).
+
+.. figure:: wakeup_waveform.png
+
+   Wake-up at ss_cold from power-down with VDDP, the bitlines and the monitor capacitors at 0 V and TM, MCAP and WE forced high, with the worst CLK phase (wakeup bench, extracted column).
+
+.. figure:: column_layout.png
+
+   The drawn column (``make layout-png``).
 
 Areas
 -----
@@ -176,5 +380,8 @@ Areas
    * - Bitcell, drawn
      - 10.24 x 4.95 um
      - 50.7 um2
+   * - Sequencer, routed (sky130hd)
+     - 93.6 x 93.6 um die
+     - 5528 um2 of cells
 
-The decoder, control and always-on block are not drawn yet.
+Only the column is drawn, as the specification asks; the decoder, control and always-on block are not.

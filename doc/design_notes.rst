@@ -52,10 +52,13 @@ Loop slower once drawn
    The extracted column oscillates at 12.8 ns at tt against 9.7 ns for the schematic, and at 14.6 ns against 10.8 ns at ss_cold. The column is about 580 um tall, and the sensor output (50 fF), the refill gate (51 fF), the one-shot's inner nodes (14 to 16 fF each) and the bitlines (63 and 70 fF) carry long wires. The fixed part of the period grew, so the drop for 50 mV is 6.0 % at tt against 6.3 % on the schematic. A shorter periphery with the loop cells side by side is the fix, and is not drawn yet.
 
 Active power on the extracted column
-   The power bench, started from power-down with the words preloaded, gave 1.31 mW at tt on the extracted column against the 0.5 mW limit. The mean current of each of the last eight cycles was flat, so the keepers filling the monitor capacitors after wake-up were not the cause. A copy of the power bench that fed each block of the 16 extracted columns from a source of its own (a one-off diagnostic run, not kept) showed the array precharge at 261 uA, which restores the bitlines, the level sensors at 199 uA, the sense amplifiers at 99 uA, the divider at 56 uA and the array, control and decoder at 117 uA. Every read held the word line for the whole high phase and so discharged a bitline fully, and each slow bitline swing drove the level sensor's Schmitt triggers through their crowbar region and clocked the first divider stage. A latch now holds SAE until CLK falls and ends a read's word line when SAE fires, which leaves a read split of about 0.36 V (1.02 mW). A footer on each Schmitt trigger and a pull-up on its trip node, both driven by the column's test-mode enable, keep the level sensor still outside test mode (0.787 mW). The rest is in the write bitlines, about 180 fF each once drawn (estimated from that run's precharge current), of which the sensor gates and the refill and switch drains are about half, in the sense amplifiers and in the clock. active_power stays in signoff/pending with 0.787 mW.
+   The power bench, started from power-down with the words preloaded, gave 1.31 mW at tt on the extracted column against the 0.5 mW limit. The mean current of each of the last eight cycles was flat, so the keepers filling the monitor capacitors after wake-up were not the cause. A copy of the power bench that fed each block of the 16 extracted columns from a source of its own (a one-off diagnostic run, not kept) showed the array precharge at 261 uA, which restores the bitlines, the level sensors at 199 uA, the sense amplifiers at 99 uA, the divider at 56 uA and the array, control and decoder at 117 uA. Every read held the word line for the whole high phase and so discharged a bitline fully, and each slow bitline swing drove the level sensor's Schmitt triggers through their crowbar region and clocked the first divider stage. A latch now holds SAE until CLK falls and ends a read's word line when SAE fires, which leaves a read split of about 0.36 V (1.02 mW). A footer on each Schmitt trigger and a pull-up on its trip node, both driven by the column's test-mode enable, keep the level sensor still outside test mode (0.787 mW). The rest is in the write bitlines, about 180 fF each once drawn (estimated from that run's precharge current), of which the sensor gates and the refill and switch drains are about half, in the sense amplifiers and in the clock. With the word-line pulse at the fall of CLK removed (below) and the bench's window cut to two writes and two reads, the figure is 0.714 mW, and active_power stays in signoff/pending.
 
 Control and always-on
 ---------------------
+
+Word line pulsing as CLK falls
+   The read waveform drawn for the datasheet showed the addressed word line rising to VDDP for about half a nanosecond after every read, as CLK fell and the precharge turned on. The latch that holds SAE and keeps WLEN off was cleared by CLK itself, one gate after the falling edge, while the replica flop that also gates WLEN is cleared through three more gates, so WLEN rose for the difference. No bench looked for a word line after CLK fell; function and read still passed. The latch is now cleared by the replica (``repd``), so it lets go only once WLEN is already held off. The read bench now prints the word line's peak after CLK falls (``wl_after_fall_v``): 1.77 V at tt with the latch cleared by CLK, 0.2 mV with the fix.
 
 Clock energy of the control
    The first control used 3.7 pJ a cycle, 1.09 pJ of it in the clock, because every flop had its own clock inverters. One shared two-phase clock and a latch-gated clock on the 16 data flops, which clock only when WE is high, brought it down. It is still above the 2 pJ budget, mostly from the column loads on PREB and SAE.
@@ -122,3 +125,12 @@ Long bitlines
 
 Wire-load capacitors refused by LVS
    column.spice still held the estimated bitline capacitors, which LVS rejects as ideal elements. They were removed once the drawn wiring was extracted.
+
+Model and self-test
+-------------------
+
+Schematic cell reading less than the drawn cell
+   The model's first read current came from the bitcell schematic and gave a column period 4 % longer than the extracted column's. The schematic devices carry the kit symbol's source and drain resistance (nrd, nrs of 0.29/W), which the extracted cell does not, and at 0.42 um the access device loses about 4 % of its current to it. The model bench now sweeps the drawn cell inside the extracted column with its bitline forced, so the current and the period come from the same circuit.
+
+Monitor benches too short for a slow loop
+   With the level sensor's trip pMOS drawn as regular Vt (the planted fault level_sensor_trip_regular_vt), the period at ss_cold grew to 26 ns, and the sensitivity bench, which timed five periods after the third sensor edge in 170 ns, gave no figure; the model bench's read-current sweep, which stopped at half the supply, could not reach the lowered threshold. The sensitivity and model benches now time three periods from the second edge, which holds periods up to about 30 ns with the same run length, and the current sweep runs down to 0.3 of the supply.

@@ -59,12 +59,12 @@ Plan review
      - The sequencer ignores READY, so START before READY leaves words unwritten and EN falling mid-window flags every later word.
      - medium
      - START waits for READY, and READY falling while busy sets ABORTED without changing WEAK.
-     - logic bench, not built yet.
+     - logic bench (model around the sequencer): START before READY waits, then measures both halves; EN falling mid-window sets ABORTED and leaves WEAK as it was; a cell planted on each half is flagged.
    * - L5
      - ff at -40 C and 1.98 V is 15 % faster than ff_hot, so a 4 ns floor set at ff_hot leaves MON's half period short of 1.5 CLK periods.
      - low
      - The 4 ns period floor is set at ff, -40 C, 1.98 V.
-     - Crossing run of the column at that corner, not run yet.
+     - ``make crossings`` at ff_cold_hv: 8.08 ns on the column bench, extracted column (doc/verification.rst).
    * - B1
      - The macro in test mode resolves 16 out-of-step oscillators, so a function run with 40 ns periods takes 30 minutes a corner.
      - high
@@ -79,7 +79,7 @@ Plan review
      - A Schmitt threshold sigma of 25 mV spreads the period by 1.8 % between columns, more than a 100 mV cell moves a count.
      - medium
      - Spread between columns budgeted at 1 % (threshold sigma at most 8 mV).
-     - ``make spread``, 30 mismatch samples at tt outside CI: threshold sigma 3.05 mV, period spread 0.81 % (doc/verification.rst), offsets in model/column_offsets.csv. The logic bench with per-column offsets is not built yet.
+     - ``make spread``, 30 mismatch samples at tt outside CI: threshold sigma 3.05 mV, period spread 0.81 % (doc/verification.rst), offsets in model/column_offsets.csv. The logic bench takes those offsets for its 16 columns and checks that one LIMIT flags the two planted cells and no healthy word. ``make records`` carries the column spread and the cell mismatch over 100,000 arrays a corner (doc/verification.rst).
    * - B4
      - At ss_cold the register, decode and word-line stages take 1.9 ns, so an SAE sized from the first budget fires on a half-risen word line.
      - medium
@@ -142,7 +142,7 @@ The first transistor-level cut was read as netlists and waveforms, and its prech
      - All 16 loops refilled together through the 80 um header, so VDDP sagged from 1.77 V to 1.26 V at tt and the columns locked at 5.2 ns against 9.9 ns alone. A locked column cannot show its own cell.
      - high
      - The D register also loads on the edge that registers TM, as a column mask. An enabled column switches in its capacitors and runs its loop. A column that is not enabled keeps its array precharge on and its capacitors held at VDDP.
-     - monitor_macro: one enabled column, its cell shifted by 50 mV in the same deck, drop_pct at least 3 at tt, ss_cold and ff_hot, and vddp_droop_mv.
+     - monitor_macro: one enabled column, its cell shifted by 50 mV in the same deck, drop_pct at least 3 at tt, ss_cold and ff_hot, and vddp_droop_mv. The logic bench checks that the sequencer holds a one-hot mask on D and never raises TM for two columns at once.
    * - C3
      - A bitline falls about 78 mV a ns at tt, so a dip of VDDP at another loop's refill moves a period by 7 to 12 %, more than a 50 mV shift does. No droop budget keeps shared loops apart.
      - high

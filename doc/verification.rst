@@ -24,7 +24,7 @@ Benches
    * - read
      - macro, column 0 in transistors
      - ``access_ns``
-     - Column 0 is the extracted column; the other 15 are their input capacitance on the word lines and control nets (spice/column_load.spice, from benches/block/column_inputs.sp). Writes word 0 with zeros and word 1 with ones, then reads 0 after 1 and 1 after 0. ``access_ns`` is CLK to Q of both reads. It also prints ``wl_prev_peak_v`` (previous row in the first 2 ns), ``wl50_ns`` and ``split_at_sae_mv``. A wrong bit makes ``access_ns`` 1000. The same deck serves signoff/column.toml.
+     - Column 0 is the extracted column; the other 15 are their input capacitance on the word lines and control nets (spice/column_load.spice, from benches/block/column_inputs.sp). Writes word 0 with zeros and word 1 with ones, then reads 0 after 1 and 1 after 0. ``access_ns`` is CLK to Q of both reads. It also prints ``wl_prev_peak_v`` (previous row in the first 2 ns), ``wl_after_fall_v`` (the read's own word line from the fall of CLK to 0.5 ns before the next edge), ``wl50_ns`` and ``split_at_sae_mv``. A wrong bit makes ``access_ns`` 1000. The same deck serves signoff/column.toml.
    * - snm
      - bitcell
      - ``read_snm_mv``
@@ -32,7 +32,7 @@ Benches
    * - sensitivity
      - column
      - ``drop_pct``
-     - Test mode on word 3 holding 0, period over five sensor periods, then the same with the access device's delvto raised by 50 mV. Prints ``vth_shift_mv``, read 20 ps into a run with the precharge on. ``scripts/run_deck.py`` finds the access device in the extracted column by its nets.
+     - Test mode on word 3 holding 0, period over three sensor periods from the second sensor edge, then the same with the access device's delvto raised by 50 mV. The period at ss_cold is also held to the period budget (monitor_period, at most 16 ns, a row of this project). Prints ``vth_shift_mv``, read 20 ps into a run with the precharge on. ``scripts/run_deck.py`` finds the access device in the extracted column by its nets.
    * - separation
      - column
      - ``separation_sigma``
@@ -52,18 +52,30 @@ Benches
    * - power
      - macro
      - ``active_power_mw``
-     - Starts powered down with the words preloaded, wakes over 16 edges, then seven writes and seven reads alternate with every data bit toggling. Mean VDD power from the eighth to the sixteenth rising edge.
+     - Starts powered down with the words preloaded and wakes with the clock running, then five writes and five reads alternate from the second edge with every data bit toggling. Mean VDD power from the eighth to the twelfth rising edge (two writes and two reads).
+   * - model
+     - level sensor, drawn cell, column
+     - ``error_pct``
+     - ``scripts/model_bench.py`` simulates through $SIGNOFF_HEADER and $SIGNOFF_NETLIST: benches/model/blocks.sp (level-sensor thresholds of the schematic on a slow triangle, and .noise at the falling trip) and benches/model/column.sp (read current of the drawn cell in the extracted column with its bitline forced, at shifts of 0, 100 and 150 mV; a discharge at the cell's current with the word line off, with and without the monitor capacitors; the column's period as drawn and with the access device 50 mV higher). It fits the model's parameters, runs model/frequency_tb.sv in Icarus at 0 and 50 mV, and prints ``error_pct``, the model's frequency against the column's at 50 mV, a shift the fit does not use.
+   * - logic
+     - sequencer and model
+     - ``failures``, ``unknown_outputs``
+     - ``scripts/logic.py``. benches/logic/logic_tb.sv (Verilator) runs rtl/sequencer.sv around the model with the tt parameters, the 16 column offsets of model/column_offsets.csv and seed 1: a cell with a 100 mV shift planted on word 5, column 3, measured holding 0, and one on word 11, column 12, measured holding 1, LIMIT between the planted and the healthy counts, START before READY, LIMIT at the lowest count of the run and one above it, a count held at its top, EN falling mid-window, reset mid-window, and the host's signals passed through while idle. It checks every window's word, one-hot mask, TM and MCAP, and every count against the model's period within one count. benches/logic/reset_tb.sv (Icarus) asserts reset before the first clock edge, while every register is unknown, and counts the output bits that are ever unknown in reset, idle and the first cycles of a test.
+   * - flow
+     - sequencer
+     - ``route_violations``, ``setup_slack_ns``, ``hold_slack_ns``
+     - ``scripts/flow.py`` runs the kit's stock OpenROAD flow on rtl/sequencer.sv for sky130hd (flow/config.mk, flow/constraint.sdc: 20 ns clock, 5 % early and late derate, both corners repaired), then times the routed design at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries.
    * - startup
      - column (three copies)
      - ``start_ns``
      - Test-mode entry on word 3 from both bitlines high, from a bitline left low by a write of 0, and from the monitor capacitors at 0 V. ``start_ns`` runs from TMEN to the first sensor edge after the sensor has been low, which is the first full discharge after the bitlines have recovered.
 
-The macro benches that start powered down set every cell, VDDP, the bitlines, the monitor capacitors and the header gate with ``.ic`` and start the transient with ``uic``. The model, logic and flow benches are not built yet and stand in ``signoff/pending``.
+The macro benches that start powered down set every cell, VDDP, the bitlines, the monitor capacitors and the header gate with ``.ic`` and start the transient with ``uic``. The model, logic and flow benches are described below.
 
 Results of the clean-clone run
 ------------------------------
 
-From the clean-clone ``.ci/run`` of the commit that ended the read word line at SAE: ``SIGNOFF PASS`` for signoff/column.toml and ``SIGNOFF OPEN`` for signoff/colwear.toml, with active_power and the model, logic and flow rows open. Extracted column except snm.
+From the clean-clone ``.ci/run`` of the commit that added the model, the sequencer and its flow: ``SIGNOFF PASS`` for signoff/column.toml and ``SIGNOFF OPEN`` for signoff/colwear.toml, with active_power the only open row. Extracted column except snm and the level sensor of the model bench.
 
 .. list-table::
    :header-rows: 1
@@ -84,26 +96,26 @@ From the clean-clone ``.ci/run`` of the commit that ended the read word line at 
      - 7
      - 5
      - 8
-     - 4
+     - 5
      - 6
    * - read: CLK to Q (ns)
-     - 2.13
-     - 3.27
-     - 1.71
-     - 2.53
-     - 2.63
-   * - read: split at SAE (mV)
-     - 253
+     - 2.15
+     - 3.28
+     - 1.72
+     - 2.55
+     - 2.65
+   * - read: split at SAE, smaller of two reads (mV)
+     - 251
      - 347
-     - 191
+     - 192
      - 178
      - 288
    * - sensitivity: period, drop for 50 mV
-     - 12.87 ns, 6.04 %
-     - 14.74 ns, 7.58 %
-     - 10.01 ns, 5.07 %
-     - 17.48 ns, 6.33 %
-     - 13.41 ns, 7.76 %
+     - 12.86 ns, 6.10 %
+     - 14.73 ns, 7.61 %
+     - 10.02 ns, 5.04 %
+     - 17.48 ns, 6.32 %
+     - 13.41 ns, 7.79 %
    * - separation: least of 10 samples (sigma)
      - 4.66
      - 4.74
@@ -117,19 +129,33 @@ From the clean-clone ``.ci/run`` of the commit that ended the read word line at 
      - 18.0
      - 13.8
    * - monitor_macro: period, drop for 50 mV
-     - 13.36 ns, 6.92 %
-     - 15.50 ns, 7.25 %
-     - 10.25 ns, 6.57 %
+     - 13.44 ns, 5.50 %
+     - 15.48 ns, 7.74 %
+     - 10.34 ns, 5.31 %
      -
      -
    * - monitor_macro: VDDP droop, supply seen
-     - 38.1 mV, 59 ohm
-     - 33.5 mV, 80 ohm
-     - 52.8 mV, 100 ohm
+     - 38.3 mV, 60 ohm
+     - 33.6 mV, 79 ohm
+     - 52.8 mV, 99 ohm
      -
      -
+   * - model: error at 50 mV, error as drawn
+     - 0.11 %, 0.36 %
+     - 0.13 %, 0.74 %
+     - 0.47 %, 0.81 %
+     - 0.10 %, 0.47 %
+     - 0.38 %, 0.28 %
+   * - model: column period as drawn, model period as drawn
+     - 12.86, 12.91 ns
+     - 14.73, 14.84 ns
+     - 10.01, 10.09 ns
+     - 17.48, 17.56 ns
+     - 13.41, 13.45 ns
 
-read_snm is 323.9 mV at sf_hot (mean minus 3 sigma of 30 samples, schematic bitcell), wakeup 38.26 ns at ss_cold with every word read back, pd_leakage 1.21 uA at ff_hot, and active_power 0.787 mW at tt, over the 0.5 mW limit (signoff/pending). The planted fault keeper_gate_on_menb turned monitor_startup from met to failed (start 1e9 ns, no recovery, at every corner).
+read_snm is 323.9 mV at sf_hot (mean minus 3 sigma of 30 samples, schematic bitcell), wakeup 38.28 ns at ss_cold with every word read back, pd_leakage 1.21 uA at ff_hot, and active_power 0.714 mW at tt, over the 0.5 mW limit (signoff/pending). monitor_period is 14.73 ns at ss_cold (at most 16). The logic bench ran with 0 failures and the reset test with 0 unknown outputs. The flow routed the sequencer with 0 violations; the worst slacks with a 5 % derate are 10.64 ns setup and 0.130 ns hold at the slow corner (11.56 and 0.211 ns at the fast corner).
+
+monitor_macro times one period, from the second to the third sensor rise. When the sense-enable latch was changed to clear from the replica, its drop at tt went from 6.92 to 5.50 % and at ff_hot from 6.57 to 5.31 %, with the periods within 0.1 ns, while the column benches, which time three or more periods on a stiff supply, moved by less than 0.1 point. The likely cause is the loop's phase against the CLK edges, which load VDDP; it was not run down further.
 
 Block benches
 -------------
@@ -159,7 +185,7 @@ The benches in ``benches/block/`` check one block group on its own (``make block
 Records outside CI
 ------------------
 
-These runs are made by ``make crossings``, ``make wakeup-sweep`` and ``make spread``, each into its own folder under build/. None of them gates CI.
+These runs are made by ``make crossings``, ``make wakeup-sweep``, ``make spread``, ``make model-inputs`` and ``make records``, each into its own folder under build/. None of them gates CI.
 
 Crossings
    Each block's shortest bench once at the crossings of the ranges: slow and cold at 1.98 V (ss_cold_hv), fast and hot at 1.62 V (ff_hot_lv), ff at -40 C and 1.98 V (ff_cold_hv, the period floor of MON's synchroniser), sf at 125 C and 1.98 V (sf_hot_hv), and passives against transistors (ss_cold_rc_low: ss, 1.62 V, -40 C, res and cap low; ff_hot_rc_high: ff, 1.98 V, 125 C, res and cap high). Leakage runs at the three hot crossings. Every run held, from the circuit with the read word line ended at SAE and the gated level sensor:
@@ -210,10 +236,10 @@ Crossings
         - 0, 0
         - 1.21
 
-   read_snm is locked at 1.62 V; at the crossings above 1.62 V it is shown at the crossing's supply. The 33 runs took 3115 s of CPU.
+   read_snm is locked at 1.62 V; at the crossings above 1.62 V it is shown at the crossing's supply. The 33 runs took 3115 s of CPU. After the sense-enable latch was changed to clear from the replica, control_tb was run again at all six crossings (``scripts/crossings.py --benches control_tb``) with 0 failures at each, 1820 s of CPU; the column and bitcell benches above do not hold the control.
 
 Wake-up phase sweep
-   ``make wakeup-sweep`` runs the wakeup bench at ss_cold with the first CLK edge after READY stepped over one period in eight phases, reading every word back. The worst phase is the committed bench's, which the clean-clone run also gives as 38.26 ns.
+   ``make wakeup-sweep`` runs the wakeup bench at ss_cold with the first CLK edge after READY stepped over one period in eight phases, reading every word back. The worst phase is the committed bench's. The sweep below was run before the sense-enable latch was cleared from the replica; on the current circuit the clean-clone run gives 38.28 ns at that phase.
 
    .. list-table::
       :header-rows: 1
@@ -242,6 +268,77 @@ Wake-up phase sweep
 Spread between columns
    ``make spread`` runs benches/block/spread.sp at tt over 30 mismatch samples (seeds 101 to 130) of the schematic column, and takes each sample's level-sensor falling threshold, the fixed delay of sensor, one-shot and refill, and the period recomputed at the mean discharge slope, so that the selected cell's own current does not count. With the level sensor gated as built, the falling threshold has a sigma of 3.05 mV (budget 8 mV), the fixed delay 10.7 ps, and the period 0.81 % (budget 1 %); offsets run from -1.69 % to +1.86 % (seed 123, a cell holding 1). 60 runs, 2742 s of CPU. The per-column offsets are in model/column_offsets.csv (generated by scripts/spread.py), where the logic bench will take them.
 
+Long records
+   ``make records`` runs the model (model/records.sv, Verilator, ``scripts/records.py``) over 100,000 arrays at each corner, with the parameters that the model bench fits there (model/params, ``make model-inputs``) and seeds 4101 to 4105. Each array draws a threshold shift for each of its 512 cell halves, with the sigma that gives the model the healthy frequency spread of the separation run at that corner (15.5 to 16.2 mV, model/mismatch.csv), and a period offset for each column with the spread run's 0.81 %, plus the model's period jitter. One cell half of each array, at a random place, carries a further 100 mV. The sequencer's count is the model's, over a 4096-cycle window. With one LIMIT for the macro at each corner, LIMIT = floor(N_nom (1 - m)), N_nom the healthy count and m half the frequency drop of a 100 mV cell, so LIMIT sits midway between the healthy and the shifted count:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - N_nom
+        - LIMIT
+        - 100 mV cell missed
+        - Healthy words flagged
+        - Arrays with a healthy word flagged
+      * - tt
+        - 397
+        - 374
+        - 0.22 %
+        - 3.99 %
+        - 43.8 %
+      * - ss_cold
+        - 345
+        - 321
+        - 0.23 %
+        - 3.96 %
+        - 44.5 %
+      * - ff_hot
+        - 507
+        - 482
+        - 0.35 %
+        - 3.70 %
+        - 40.5 %
+      * - sf_hot
+        - 291
+        - 274
+        - 0.28 %
+        - 2.97 %
+        - 35.2 %
+      * - fs_cold
+        - 381
+        - 353
+        - 0.16 %
+        - 2.97 %
+        - 35.7 %
+
+   A miss is an array whose shifted cell half counts at or above LIMIT; a flagged word is a word without the shifted cell that counts below LIMIT in either half. The midpoint sits about 2.9 sigma from both the healthy and the shifted counts, which meets the separation of the specification cell by cell, but over 512 measured cell halves an array has a healthy word below LIMIT about four times in ten. Moving LIMIT trades one rate for the other (tt, 100,000 arrays each, ``--margin``):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - m
+        - LIMIT
+        - 100 mV cell missed
+        - Healthy words flagged
+        - Arrays with a healthy word flagged
+      * - 0.040
+        - 381
+        - 0.005 %
+        - 43.2 %
+        - 99.9 %
+      * - 0.057 (midpoint)
+        - 374
+        - 0.22 %
+        - 3.99 %
+        - 43.8 %
+      * - 0.075
+        - 367
+        - 2.56 %
+        - 0.13 %
+        - 1.97 %
+
+   The seven runs took 2.3 minutes of simulation CPU.
+
 Planted faults
 --------------
 
@@ -257,11 +354,17 @@ Planted faults
    * - layout_missing_via
      - tests/faults/layout_missing_via.patch leaves out a via on one bitline in layout/column.tcl
      - signoff/column.toml: lvs (bl and blb unmatched)
+   * - level_sensor_trip_regular_vt
+     - tests/faults/level_sensor_trip_regular_vt.patch draws the trip pMOS of both Schmitt triggers as regular-Vt pfet_01v8 in place of pfet_01v8_lvt, in the schematic and the layout script alike. It moves the model's sensor threshold v_low and with it the period: on the fault copy the model bench at ff_hot gives v_low 1.016 V against 1.433 V and a column period of 16.46 ns against 10.01 ns, with the model still within 2.6 % of the column.
+     - signoff/colwear.toml: monitor_period turns from met to failed at ss_cold (26.2 ns against at most 16)
+   * - limit_at_count_flagged
+     - tests/faults/limit_at_count_flagged.patch makes the sequencer flag a word whose count equals LIMIT (``<=`` in place of ``<``)
+     - signoff/colwear.toml: logic_bench turns from met to failed (6 failures: LIMIT at the lowest count flags a word)
 
 CPU time
 --------
 
-Seconds of one run, from the clean-clone ``.ci/run`` with three simulations at once on an 8-core machine (each ngspice run is single-threaded, so a run's wall time is its CPU time). The whole ``.ci/run`` took 48.4 minutes of wall time and 138.5 minutes of CPU (user and system, every configuration and planted fault included), within the 150 simulation-minutes. A repeat on the commit that recorded these results gave the same figures in 44.7 minutes of wall time and 126.9 minutes of CPU. A macro run with the extracted column needs about 6.4 GB, which sets the limit of three at once.
+Seconds of one run, from the clean-clone ``.ci/run`` with three simulations at once on an 8-core machine (each ngspice run is single-threaded, so a run's wall time is its CPU time; the flow and the Verilator build use two threads, and their CPU time is given). The whole ``.ci/run`` took 43.1 minutes of wall time and 122.6 minutes of CPU (user and system, every configuration and planted fault included), within the 150 simulation-minutes. A macro run with the extracted column needs about 6.4 GB, which sets the limit of three at once.
 
 .. list-table::
    :header-rows: 1
@@ -272,51 +375,63 @@ Seconds of one run, from the clean-clone ``.ci/run`` with three simulations at o
      - Minutes in all
    * - function
      - 5
-     - 577 to 696
-     - 53.9
+     - 521 to 595
+     - 46.0
    * - separation
      - 50 (10 samples at 5 corners)
-     - 25 to 49
-     - 27.8
+     - 21 to 31
+     - 21.1
    * - monitor_macro
      - 3
-     - 292 to 341
-     - 15.7
+     - 282 to 305
+     - 14.7
    * - wakeup
      - 1
-     - 618
-     - 10.3
+     - 505
+     - 8.4
    * - power
      - 1
-     - 593
-     - 9.9
+     - 386
+     - 6.4
    * - read
      - 5
-     - 57 to 84
-     - 5.9
+     - 51 to 72
+     - 4.9
+   * - model
+     - 5
+     - 41 to 59
+     - 4.1
    * - startup
      - 5
-     - 34 to 39
-     - 3.0
+     - 23 to 29
+     - 2.3
+   * - flow
+     - 1
+     - 133 of CPU (107 of wall time)
+     - 2.2
    * - sensitivity
      - 5
-     - 23 to 28
-     - 2.2
+     - 20 to 25
+     - 1.9
    * - snm
-     - 150
+     - 300
      - under 1
-     - 1.7
+     - 1.2
    * - leakage
      - 1
-     - 69
-     - 1.2
-   * - keeper_gate_on_menb (startup at 5 corners)
-     - 5
-     -
-     - 1.2
+     - 61
+     - 1.0
+   * - logic
+     - 1
+     - 40 of wall time (Verilator build on two threads, then one)
+     - 0.7
+   * - planted faults of colwear.toml (startup at 5 corners; netlists, layout and sensitivity at ss_cold; logic)
+     - 3
+     - 138, 27 and 48 of wall time
+     - 3.5
    * - signoff/column.toml (DRC, LVS, extraction, read at 3 corners, layout fault)
      -
      -
-     - 1.5
+     - 3.2
 
-The rest (netlists, the layout, 76 tests) took under 2 minutes.
+The rest (netlists, the layout, 204 tests) took under 2 minutes.

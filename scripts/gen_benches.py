@@ -260,9 +260,11 @@ def read_bench(cells):
         lines.append(f"meas tran wlup{edge} when v(xdut.wl{row})=half rise=1 from={clock:g}n to={clock + PERIOD / 2:g}n")
         lines.append(f"meas tran sae{edge} when v(xdut.sae)=half rise=1 from={clock:g}n to={clock + PERIOD / 2:g}n")
         lines.append(f"meas tran split{edge} find bldiff at=sae{edge}")
+        # the read's own word line after CLK falls, while the bitlines precharge
+        lines.append(f"meas tran wlfall{edge} max v(xdut.wl{row}) from={clock + PERIOD / 2:g}n to={clock + PERIOD - 0.5:g}n")
         lines += [f"let wl50 = (wlup{edge} - clk{edge})*1e9", f"let splitmv = abs(split{edge})*1000",
-                  f"let peak = wlpeak{edge}", 'echo "wl_prev_peak_v = $&peak"', 'echo "wl50_ns = $&wl50"',
-                  'echo "split_at_sae_mv = $&splitmv"']
+                  f"let peak = wlpeak{edge}", f"let fallpeak = wlfall{edge}", 'echo "wl_prev_peak_v = $&peak"',
+                  'echo "wl_after_fall_v = $&fallpeak"', 'echo "wl50_ns = $&wl50"', 'echo "split_at_sae_mv = $&splitmv"']
     lines += read_checks([(rise(5), 0x0000), (rise(6), 0xFFFF)], bits=1)
     lines += ["let access_ns = access*1e9", "if wrong > 0", "  let access_ns = 1000", "end",
               'echo "wrong_bits = $&wrong"', 'echo "access_ns = $&access_ns"', ".endc", ".end"]

@@ -28,7 +28,7 @@ EDGE = re.compile(r"^\s*(ta|tb)\s*=\s*(\S+)\s*$")
 SHIFT_MV = 50
 
 WAVES = {
-    "read": {"corner": "tt", "circuit": "schematic", "start_ns": 100, "stop_ns": 150,
+    "read": {"corner": "tt", "circuit": "extracted column 0", "start_ns": 100, "stop_ns": 150,
              "signals": ["v(clk)", "v(xdut.wl0)", "v(xdut.wl1)", "v(xdut.sae)", "v(xdut.xc0.bl)",
                          "v(xdut.xc0.blb)", "v(q0)"],
              "labels": ["CLK", "WL0", "WL1", "SAE", "BL, column 0", "BLB, column 0", "Q0"]},

@@ -15,7 +15,9 @@ colwear is a 16-word by 16-bit 6T SRAM hard macro in SKY130 for an automotive co
                              monitor caps | level sensor | one-shot | /16 --> MON[c]
 ```
 
-The array stays on VDD. Control, decoder and columns run on VDDP behind the header, which is off in power-down while the array keeps its data. In test mode the D register holds a column mask, and only the enabled columns run their loops. The self-test sequencer and the real-number model are not built yet.
+The array stays on VDD. Control, decoder and columns run on VDDP behind the header, which is off in power-down while the array keeps its data. In test mode the D register holds a column mask, and only the enabled columns run their loops.
+
+The self-test sequencer (`rtl/sequencer.sv`, synthesised on sky130hd) writes 0 and then 1 to every word, runs each column of each word alone in test mode, counts its MON over 4096 cycles and flags in WEAK[15:0] every word with a count below LIMIT. The real-number model (`model/colwear_model.sv`) carries the records too long for SPICE; its parameters are fitted at each corner by the model bench from the level sensor and the drawn column.
 
 The column is drawn by a Magic script (`layout/column.tcl`, `make layout`): 16 bitcells, array precharge, write driver, sense amplifier, monitor capacitors and refill, level sensor, one-shot and divider on a 10.24 um pitch. The column is 10.24 x 584.01 um (5981.5 um2) and the bitcell 10.24 x 4.95 um (50.7 um2). The picture is [doc/column_layout.png](doc/column_layout.png) (`make layout-png`).
 
@@ -23,24 +25,30 @@ The column is drawn by a Magic script (`layout/column.tcl`, `make layout`): 16 b
 
 ## Results
 
-From the clean-clone `.ci/run` of the commit that ended the read word line at SAE: `signoff run signoff/column.toml` ends SIGNOFF PASS and `signoff run signoff/colwear.toml` ends SIGNOFF OPEN. Every bench that holds a column runs the extracted column (Magic, capacitance only); the bitcell of the snm bench, the decoder, control and always-on block are simulated from their netlists (xschem leaf cells with junction areas, SPICE above them). ngspice 45. Limits are the specification's, except monitor_macro, which is this project's own row.
+From the clean-clone `.ci/run` of the commit that added the model, the sequencer and its flow: `signoff run signoff/column.toml` ends SIGNOFF PASS and `signoff run signoff/colwear.toml` ends SIGNOFF OPEN, with active_power the only open row. Every bench that holds a column runs the extracted column (Magic, capacitance only); the bitcell of the snm bench, the level sensor of the model bench, the decoder, control and always-on block are simulated from their netlists (xschem leaf cells with junction areas, SPICE above them). ngspice 45. Limits are the specification's, except monitor_macro and monitor_period, which are this project's own rows.
 
 | Row (limit) | Worst figure | Where | Circuit | Status |
 |---|---|---|---|---|
 | function_tt, failures (0) | 0 wrong bits, 0 silent columns | tt | extracted column | met |
-| function, failures (0) | 0 (fewest sensor edges in a window: 4) | all five corners | extracted column | met |
-| read_access, CLK to Q (at most 5 ns) | 3.27 ns | ss_cold | extracted column | met, in both configurations |
+| function, failures (0) | 0 (fewest sensor edges in a window: 5) | all five corners | extracted column | met |
+| read_access, CLK to Q (at most 5 ns) | 3.28 ns | ss_cold | extracted column | met, in both configurations |
 | read_snm, mean minus 3 sigma at 1.62 V (at least 60 mV) | 323.9 mV | sf_hot, 30 samples | schematic bitcell | met |
-| monitor_sensitivity, drop for 50 mV (at least 3 %) | 5.07 % | ff_hot | extracted column | met |
+| monitor_sensitivity, drop for 50 mV (at least 3 %) | 5.04 % | ff_hot | extracted column | met |
 | separation (at least 3 sigma) | 4.66 sigma | tt, least of 10 samples a corner | extracted column | met |
-| monitor_macro, drop for 50 mV in the macro (at least 3 %) | 6.57 % | ff_hot (tt 6.92, ss_cold 7.25) | extracted column | met |
-| wakeup, EN to first correct read (at most 50 ns) | 38.26 ns | ss_cold, worst CLK phase | extracted column | met, every word read back |
+| monitor_macro, drop for 50 mV in the macro (at least 3 %) | 5.31 % | ff_hot (tt 5.50, ss_cold 7.74) | extracted column | met |
+| monitor_period, one column (at most 16 ns) | 14.73 ns | ss_cold | extracted column | met |
+| wakeup, EN to first correct read (at most 50 ns) | 38.28 ns | ss_cold, worst CLK phase | extracted column | met, every word read back |
 | pd_leakage (at most 40 uA) | 1.21 uA | ff_hot | extracted column | met |
-| active_power at 50 MHz (at most 0.5 mW) | 0.787 mW | tt | extracted column | not met after three recorded attempts, listed in signoff/pending |
+| active_power at 50 MHz (at most 0.5 mW) | 0.714 mW | tt | extracted column | not met after three recorded attempts, listed in signoff/pending |
 | monitor_startup (at most 50 ns) | 18.0 ns | sf_hot, three entry states | extracted column | met |
-| model_agreement, logic and flow rows | none | | | not built yet, listed in signoff/pending |
+| model_agreement, model against column at a 50 mV shift (at most 5 %) | 0.47 % | ff_hot (0.10 to 0.47 over the corners) | model against extracted column | met |
+| logic_bench, failures (0) | 0 | one run | model around the sequencer RTL | met |
+| logic_reset, unknown outputs in Icarus (0) | 0 | one run | sequencer RTL | met |
+| flow_routing, violations (0) | 0 | sky130hd | routed sequencer | met |
+| flow_setup, worst slack at slow and fast, 5 % derate (at least 0) | 10.64 ns | slow | routed sequencer | met |
+| flow_hold, worst slack at slow and fast, 5 % derate (at least 0) | 0.130 ns | slow (RST_N removal) | routed sequencer | met |
 
-In the macro one enabled column runs at 13.36 ns at tt and dips VDDP by 38 mV. The read bench gives a word-line 50 % time of 1.38 ns and a split of 347 mV at SAE at ss_cold. Both planted faults are caught: the keeper gate on MENB by monitor_startup, and a missing bitline via by LVS. The whole `.ci/run` took 138.5 CPU minutes (48.4 minutes of wall time, three simulations at once). Crossing runs, the wake-up phase sweep and the spread between columns are recorded in [doc/verification.rst](doc/verification.rst).
+In the macro one enabled column runs at 13.44 ns at tt and dips VDDP by 38 mV. The read bench gives a word-line 50 % time of 1.40 ns and a split of 347 mV at SAE at ss_cold. The four planted faults are caught: the keeper gate on MENB by monitor_startup, a regular-Vt trip pMOS in the level sensor by monitor_period (26.2 ns at ss_cold), a sequencer that flags a count equal to LIMIT by logic_bench, and a missing bitline via by LVS. The whole `.ci/run` took 122.6 CPU minutes (43.1 minutes of wall time, three simulations at once). The long records (`make records`, model, 100,000 arrays a corner) miss a 100 mV cell 0.16 to 0.35 % of the time and flag 3.0 to 4.0 % of healthy words at the midpoint LIMIT. Crossing runs, the wake-up phase sweep, the spread between columns and the records are in [doc/verification.rst](doc/verification.rst).
 
 Open items are listed in [signoff/pending](signoff/pending), which CI prints.
 
@@ -64,11 +72,11 @@ A block bench of `benches/block/` in plain ngspice:
 
     make block BENCH=monitor_slice CORNER=ss_cold
 
-The macro benches (function, read, wakeup, leakage, power, monitor_macro) are written by `scripts/gen_benches.py` (`make benches`). `make layout` draws the column, and `make crossings`, `make wakeup-sweep` and `make spread` make the records outside CI.
+The macro benches (function, read, wakeup, leakage, power, monitor_macro) are written by `scripts/gen_benches.py` (`make benches`). `make layout` draws the column. `make logic` runs the sequencer's benches and `make flow` its OpenROAD flow, as sign-off does. Outside CI, `make crossings`, `make wakeup-sweep` and `make spread` make the circuit records, `make model-inputs` fits the model at every corner (model/params) and takes the mismatch for the records from the separation run (model/mismatch.csv), `make records` runs the long records on the model, and `make plots` draws the datasheet's plots (it needs matplotlib).
 
 ## Documents
 
-- [doc/datasheet.rst](doc/datasheet.rst): ports, operation and timing.
+- [doc/datasheet.rst](doc/datasheet.rst): ports, operation, the self-test sequencer, timing, the model, plots and areas.
 - [doc/verification.rst](doc/verification.rst): benches, what each covers, and their CPU time.
 - [doc/design_review.rst](doc/design_review.rst): faults found in the plan, their fixes and the runs that cover them.
 - [doc/design_notes.rst](doc/design_notes.rst): design failures met on the way, with cause and fix.
