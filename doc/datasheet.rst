@@ -138,7 +138,7 @@ A test runs in this order:
 
 A test takes 2,102,306 cycles from START with READY up, 42.0 ms at 50 MHz. One column runs at a time, so no loop pulls another through VDDP. The count is the sensor's edges divided by 16 over the window, 4096 T_CLK / (16 T_period): 397 at tt for the typical 12.9 ns period, 291 at sf_hot and 507 at ff_hot (model). The count's own noise is far below one count: a period jitter of 2 ps (see Model) over the 6,350 sensor periods of a window at tt moves the last edge by about 0.17 ns, under 0.001 of a MON period, so the ±1 of counting edges in a fixed window dominates.
 
-LIMIT is the host's. The long records (doc/verification.rst) assume LIMIT = floor(N_nom (1 - m)), where N_nom is the healthy count at the part's corner and m is half the frequency drop of a cell with a 100 mV access shift, so LIMIT sits midway between a healthy and a shifted cell. This gives LIMIT 374 at tt, 321 at ss_cold, 482 at ff_hot, 274 at sf_hot and 353 at fs_cold. As N_nom moves by 75 % over the corners, LIMIT must follow the part's temperature and supply. At the midpoint LIMIT a 100 mV cell is missed 0.16 to 0.35 % of the time, and 2.8 to 4.1 % of healthy words are flagged, so about 40 % of arrays show at least one healthy word as weak (model, 100,000 arrays a corner). A weak word is therefore a candidate to be measured again, not a proven failure.
+LIMIT is the host's. The long records (doc/verification.rst) assume LIMIT = floor(N_nom (1 - m)), where N_nom is the healthy count at the part's corner and m is half the frequency drop of a cell with a 100 mV access shift, so LIMIT sits midway between a healthy and a shifted cell. This gives LIMIT 374 at tt, 321 at ss_cold, 482 at ff_hot, 274 at sf_hot and 353 at fs_cold. As N_nom moves by 75 % over the corners, LIMIT must follow the part's temperature and supply. At the midpoint LIMIT a 100 mV cell is missed 0.16 to 0.35 % of the time, and 3.0 to 4.0 % of healthy words are flagged, so about 40 % of arrays show at least one healthy word as weak (model, 100,000 arrays a corner). A weak word is therefore a candidate to be measured again, not a proven failure.
 
 Circuit
 -------

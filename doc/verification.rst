@@ -364,7 +364,7 @@ Planted faults
 CPU time
 --------
 
-Seconds of one run, from the clean-clone ``.ci/run`` with three simulations at once on an 8-core machine (each ngspice run is single-threaded, so a run's wall time is its CPU time; the flow and the Verilator build use two threads, and their CPU time is given). The whole ``.ci/run`` took 43.1 minutes of wall time and 122.6 minutes of CPU (user and system, every configuration and planted fault included), within the 150 simulation-minutes. A macro run with the extracted column needs about 6.4 GB, which sets the limit of three at once.
+Seconds of one run, from the clean-clone ``.ci/run`` with three simulations at once on an 8-core machine (each ngspice run is single-threaded, so a run's wall time is its CPU time; the flow and the Verilator build use two threads, and their CPU time is given). The whole ``.ci/run`` took 43.1 minutes of wall time and 122.6 minutes of CPU (user and system, every configuration and planted fault included), within the 150 simulation-minutes. A repeat on the commit that recorded these results gave the same figures in 43.5 minutes of wall time and 124.3 minutes of CPU. A macro run with the extracted column needs about 6.4 GB, which sets the limit of three at once.
 
 .. list-table::
    :header-rows: 1
