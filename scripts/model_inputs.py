@@ -9,9 +9,7 @@ column-to-column period sigma of the spread run.
 """
 
 import argparse
-import math
 import pathlib
-import re
 import shutil
 import subprocess
 import sys
@@ -24,7 +22,6 @@ CONFIG = "signoff/colwear.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold")
 # period sigma between columns from `make spread` (tt, 30 samples), taken for every corner
 COLUMN_SIGMA_PCT = 0.81
-LINE = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$")
 
 
 class InputError(Exception):
@@ -51,15 +48,11 @@ def healthy_sigma(logs):
     """Mean healthy_sigma_pct over the sample logs of one corner; every log must print it once."""
     values = []
     for path in logs:
-        found = [LINE.match(line) for line in pathlib.Path(path).read_text().splitlines()]
-        found = [match.group(2) for match in found if match and match.group(1) == "healthy_sigma_pct"]
-        if len(found) != 1:
-            raise InputError(f"{path} prints healthy_sigma_pct {len(found)} times")
         try:
-            value = float(found[0])
-        except ValueError:
-            raise InputError(f"unparsed healthy_sigma_pct in {path}: {found[0]!r}")
-        if not math.isfinite(value) or value <= 0:
+            value = model_bench.figures(pathlib.Path(path).read_text(), ["healthy_sigma_pct"])["healthy_sigma_pct"]
+        except model_bench.BenchError as error:
+            raise InputError(f"{path}: {error}") from None
+        if value <= 0:
             raise InputError(f"healthy_sigma_pct {value} in {path}")
         values.append(value)
     if not values:

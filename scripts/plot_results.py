@@ -21,8 +21,7 @@ import model_inputs  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/colwear.toml"
-CORNERS = ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold")
-FIGURE = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$")
+CORNERS = model_inputs.CORNERS
 EDGE = re.compile(r"^\s*(ta|tb)\s*=\s*(\S+)\s*$")
 # shift of the model bench's shifted column run
 SHIFT_MV = 50
@@ -43,21 +42,11 @@ class PlotError(Exception):
 
 
 def figures(text, names, where):
-    """The named `name = value` figures of a log, each printed exactly once."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            if match.group(1) in found:
-                raise PlotError(f"{where}: {match.group(1)} printed twice")
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise PlotError(f"{where}: unparsed line {line.strip()!r}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise PlotError(f"{where}: no {', '.join(missing)}")
-    return found
+    """The named `name = value` figures of a log, each printed exactly once, by the model bench's reader."""
+    try:
+        return model_bench.figures(text, names)
+    except model_bench.BenchError as error:
+        raise PlotError(f"{where}: {error}") from None
 
 
 def word_periods(text, where):

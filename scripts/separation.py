@@ -68,11 +68,6 @@ def spread(periods, shifted):
     return mean, sigma, frequencies[shifted]
 
 
-def separation(periods, shifted):
-    mean, sigma, weak = spread(periods, shifted)
-    return (mean - weak) / sigma
-
-
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
     if not folder:
