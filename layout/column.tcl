@@ -347,6 +347,18 @@ proc nand2 {p a b y} {
     dev nfet {*}$gate(nand2_n) [list $p.x1 $b VSS]
 }
 
+# monitor node switches
+set msw(pass_p) {6 0.15 2}
+set msw(pass_n) {1 0.15 1}
+set msw(hold) {0.42 0.15 1}
+
+proc monitor_switch {p ten tenb bl blb m mb} {
+    global msw
+    pair pfet {*}$msw(pass_p) [list $bl $tenb $m] [list $blb $tenb $mb]
+    pair nfet {*}$msw(pass_n) [list $bl $ten $m] [list $blb $ten $mb]
+    pair pfet {*}$msw(hold) [list $m $ten VDDP] [list $mb $ten VDDP]
+}
+
 # monitor capacitors and their switches
 set mon(switch_n) {8 0.15 2}
 set mon(switch_p) {36 0.15 6}
@@ -486,9 +498,10 @@ proc tff {p ck rb q {flipped 0}} {
 precharge xpre PREB xid.y bl blb
 write_driver xwd WEN D bl blb
 sense_amp xsa SAE bl blb Q
-level_sensor xls bl blb s ten
-refill_load xrf bl blb
-monitor_switches xmc menc mencb bl blb
+monitor_switch xms ten xtn.y bl blb m mb
+level_sensor xls m mb s ten
+refill_load xrf m mb
+monitor_switches xmc menc mencb m mb
 monitor_caps xmc
 inv xdi inv D xdi.y
 nand2 xid TMEN xdi.y xid.y

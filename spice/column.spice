@@ -33,12 +33,14 @@ xpre PREB idleb bl blb VDDP VSS precharge
 xwd WEN D bl blb VDDP VSS write_driver
 xsa SAE bl blb Q VDDP VSS sense_amp
 
-* monitor
-xmc menc mencb bl VDDP VSS monitor_cap
-xmcb menc mencb blb VDDP VSS monitor_cap
-xls bl blb s VDDP VSS ten level_sensor
+* monitor on m and mb, behind switches that close in an enabled column
+xms ten tenb bl m VDDP VSS monitor_switch
+xmsb ten tenb blb mb VDDP VSS monitor_switch
+xmc menc mencb m VDDP VSS monitor_cap
+xmcb menc mencb mb VDDP VSS monitor_cap
+xls m mb s VDDP VSS ten level_sensor
 xos s ten pulseb VDDP VSS one_shot
-xrf pulseb bl blb VDDP VSS refill
+xrf pulseb m mb VDDP VSS refill
 
 * divider counts sensor edges, so a re-fired pulse is not counted
 xd0 s ten m0 VDDP VSS tff
