@@ -55,7 +55,7 @@ SAMPLES ?= 30
 # simulations at once; the wake-up sweep runs one macro at a time unless SWEEP_FLAGS says --jobs
 RECORD_JOBS ?= 3
 
-.PHONY: crossings wakeup-sweep spread
+.PHONY: crossings wakeup-sweep spread bitline-cap
 
 crossings: netlists
 	python3 scripts/crossings.py --out build/crossings --jobs $(RECORD_JOBS)
@@ -65,6 +65,14 @@ wakeup-sweep: netlists
 
 spread: netlists
 	python3 scripts/spread.py --out build/spread --samples $(SAMPLES) --jobs $(RECORD_JOBS)
+
+# bitline capacitance on the schematic, then on the drawn column as signoff extracts it
+bitline-cap: netlists layout
+	scripts/blocksim.sh benches/block/bitline_cap.sp $(CORNER)
+	signoff run signoff/column.toml --only pex >build/block/pex.log 2>&1 || { cat build/block/pex.log; exit 1; }
+	sed 's|$$ROOT/build/cells/column_flat.spice|$$ROOT/build/signoff/column/netlists/column.spice|; 1s/$$/, drawn column as extracted/; s/xdut\.xr\([0-9]*\)\.q/xdut.xr\1_q/g' \
+	  benches/block/bitline_cap.sp >build/block/bitline_cap_drawn.sp
+	scripts/blocksim.sh build/block/bitline_cap_drawn.sp $(CORNER)
 
 # column layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
