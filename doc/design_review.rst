@@ -163,3 +163,43 @@ The first transistor-level cut was read as netlists and waveforms, and its prech
      - medium
      - The read bench runs one column in transistors with the other 15 as their input capacitance, the function run is shorter, the separation run measures one period a cell in a single transient, and test mode runs one loop in monitor_macro.
      - doc/verification.rst sums the CPU time of every bench of the clean-clone run against 150 minutes.
+
+Review of the monitor switch and the pull-up test
+-------------------------------------------------
+
+The plan that moves the monitor behind a switch, adds the pull-up test and reads the counts out was reviewed on paper against the measured first drawn column. The pull-up test is not built yet, so D1, D2, D3 and D5 have no test yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - A pull-up window that ends by precharge and equalize leaves both cell nodes below the pull-downs' threshold with the word line on, so about half of the measured cells settle by mismatch.
+     - high
+     - The window ends as a write of the latched bit before the word line falls. EN falling mid-window may lose the measured bit, which ABORTED reports.
+     - Not built yet (pull-up test).
+   * - D2
+     - At fs, -40 C, 1.62 V the access device saturates once the 1-side bitline passes about 0.44 V, while an nMOS-input sensor cannot trip below about 0.65 V, so the access device sets half of the period.
+     - high
+     - A rising detector with its trip near 0.25 V keeps the access device linear at every corner.
+     - Not built yet (pull-up test).
+   * - D3
+     - A pull-up separation bench that runs the loop for 16 cells, 10 samples and 5 corners would take about 40 times the read separation bench.
+     - high
+     - CI takes the pull-up separation from each cell's DC current at the trip and runs the loop once at tt.
+     - Not built yet (pull-up test).
+   * - D4
+     - A read cycle took 2.5 pJ of precharge for a 0.36 V split that should cost about 1.5 pJ with the precharge's own gate drive, and the budget compared a schematic and an extracted figure taken with different bypass settings.
+     - medium
+     - Energy is simulated with bypass off everywhere, and the energy of every block is measured with read and write cycles apart.
+     - ``make energy`` (outside CI), with its tables in doc/verification.rst. The power bench runs with bypass off.
+   * - D5
+     - A 16384-cycle pull-up window with an 11-bit count wraps for any period under 10 ns.
+     - medium
+     - The pull-up window is 8192 cycles, and the count saturates with an overflow bit.
+     - Not built yet (pull-up test and sequencer pull-up pass).
