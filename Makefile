@@ -10,7 +10,11 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists sim block signoff test clean benches check
+.PHONY: all netlists sim block signoff test clean benches check venv
+
+# pytest and numpy go in a virtual environment, because a distribution Python refuses pip (PEP 668)
+VENV := build/venv
+VENV_PYTHON := $(VENV)/bin/python3
 
 all: netlists
 
@@ -31,8 +35,14 @@ block:
 signoff: netlists layout
 	signoff run -j $(JOBS) $(CONFIG)
 
-test:
-	python3 -m pytest -q tests
+venv: $(VENV_PYTHON)
+
+$(VENV_PYTHON):
+	python3 -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
+
+test: venv
+	$(VENV_PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf build
@@ -40,8 +50,9 @@ clean:
 benches:
 	python3 scripts/gen_benches.py
 
-# tests, then every configuration through signoff, then the open items
-check: netlists layout
+# tests, then every configuration through signoff, then the open items; python3 is the environment's
+check: export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+check: venv netlists layout
 	python3 scripts/gen_benches.py --out build/benches
 	python3 -m pytest -q tests
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
@@ -55,7 +66,7 @@ SAMPLES ?= 30
 # simulations at once; the wake-up sweep runs one macro at a time unless SWEEP_FLAGS says --jobs
 RECORD_JOBS ?= 3
 
-.PHONY: crossings wakeup-sweep spread bitline-cap
+.PHONY: crossings wakeup-sweep spread bitline-cap energy
 
 crossings: netlists
 	python3 scripts/crossings.py --out build/crossings --jobs $(RECORD_JOBS)
@@ -73,6 +84,11 @@ bitline-cap: netlists layout
 	sed 's|$$ROOT/build/cells/column_flat.spice|$$ROOT/build/signoff/column/netlists/column.spice|; 1s/$$/, drawn column as extracted/; s/xdut\.xr\([0-9]*\)\.q/xdut.xr\1_q/g' \
 	  benches/block/bitline_cap.sp >build/block/bitline_cap_drawn.sp
 	scripts/blocksim.sh build/block/bitline_cap_drawn.sp $(CORNER)
+
+# energy a cycle by block on the power bench, schematic column and then extracted, one macro run at a time
+energy: netlists layout
+	python3 scripts/energy.py --schematic --out build/energy --corner $(CORNER)
+	python3 scripts/energy.py --out build/energy --corner $(CORNER)
 
 # column layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -9,6 +9,27 @@ package colwear_model_pkg;
   localparam int COLUMNS = 16;
   localparam int DIVIDE = 16;
 
+  typedef class colwear_params;
+
+  // period equations, in SI units
+  function automatic real read_current(colwear_params p, real v, real dvt);
+    return p.beta * $pow(p.v_ov - dvt, p.alpha) * (1.0 + p.lambda * (v - p.v_low));
+  endfunction
+
+  function automatic real capacitance(colwear_params p, bit mcap);
+    return p.c_bitline + (mcap ? p.c_mon : 0.0);
+  endfunction
+
+  function automatic real t_dis(colwear_params p, real dvt, bit mcap);
+    if (dvt >= p.v_ov) $fatal(1, "colwear_model: a shift of %g V leaves no overdrive", dvt);
+    return capacitance(p, mcap) * $ln(1.0 + p.lambda * (p.v_top - p.v_low))
+           / (p.lambda * p.beta * $pow(p.v_ov - dvt, p.alpha));
+  endfunction
+
+  function automatic real period(colwear_params p, real dvt, bit mcap, real offset);
+    return (p.t_fixed + t_dis(p, dvt, mcap)) * (1.0 + offset);
+  endfunction
+
   // strict decimal number, so that "1.2x" or "1e" is refused
   function automatic bit is_number(string text);
     int position = 0;
@@ -41,59 +62,6 @@ package colwear_model_pkg;
     return position == text.len();
   endfunction
 
-  // word of a line before any '#', empty past the last
-  function automatic string line_word(string line, int index);
-    string      word = "";
-    int         count = 0;
-    int         start = -1;
-    bit         ended = 1'b0;
-    logic [7:0] character;
-    bit         separator;
-
-    for (int position = 0; position <= line.len() && !ended; position++) begin
-      character = position < line.len() ? line[position] : "#";
-      separator = character <= " " || character == "#";
-      if (separator && start >= 0) begin
-        if (count == index) word = line.substr(start, position - 1);
-        count++;
-        start = -1;
-      end else if (!separator && start < 0) begin
-        start = position;
-      end
-      ended = character == "#";
-    end
-    return word;
-  endfunction
-
-  localparam int PARAMETER_COUNT = 13;
-
-  function automatic string parameter_name(int index);
-    case (index)
-      0:  return "vdd";
-      1:  return "beta";
-      2:  return "v_ov";
-      3:  return "alpha";
-      4:  return "lambda";
-      5:  return "v_low";
-      6:  return "v_top";
-      7:  return "c_mon";
-      8:  return "c_bitline";
-      9:  return "t_fixed";
-      10: return "jitter";
-      11: return "t_ready";
-      12: return "t_access";
-      default: return "";
-    endcase
-  endfunction
-
-  function automatic int parameter_index(string name);
-    int found = -1;
-
-    for (int index = 0; index < PARAMETER_COUNT; index++)
-      if (parameter_name(index) == name) found = index;
-    return found;
-  endfunction
-
   class colwear_params;
     real vdd = 1.8;
     // typical column period, 12.87 ns at dvt 0 with MCAP on
@@ -110,60 +78,57 @@ package colwear_model_pkg;
     real t_ready = 21e-9;
     real t_access = 2.13e-9;
 
-    function void set(int index, real value);
-      case (index)
-        0:  vdd = value;
-        1:  beta = value;
-        2:  v_ov = value;
-        3:  alpha = value;
-        4:  lambda = value;
-        5:  v_low = value;
-        6:  v_top = value;
-        7:  c_mon = value;
-        8:  c_bitline = value;
-        9:  t_fixed = value;
-        10: jitter = value;
-        11: t_ready = value;
-        12: t_access = value;
-        default: $fatal(1, "colwear_model: no parameter %0d", index);
-      endcase
-    endfunction
-
+    // 'name value' a line; '#' starts a comment line
     function void load(string file);
-      int handle;
-      int line_number;
-      string line;
-      string name;
-      string text;
-      logic [PARAMETER_COUNT-1:0] seen;
+      string       names[13] = '{"vdd", "beta", "v_ov", "alpha", "lambda", "v_low", "v_top", "c_mon",
+                                 "c_bitline", "t_fixed", "jitter", "t_ready", "t_access"};
+      logic [12:0] seen = '0;
+      int          handle;
+      int          line_number = 0;
+      int          index;
+      string       line;
+      string       name;
+      string       text;
+      string       rest;
+      real         value;
 
-      line_number = 0;
-      seen = '0;
       handle = $fopen(file, "r");
       if (handle == 0) $fatal(1, "colwear_model: cannot open parameter file %s", file);
-
       while ($fgets(line, handle) != 0) begin
-        int index;
-
         line_number++;
-        name = line_word(line, 0);
-        text = line_word(line, 1);
-        if (name != "") begin
-          if (text == "" || line_word(line, 2) != "")
-            $fatal(1, "colwear_model: %s:%0d: expected 'name value'", file, line_number);
-          index = parameter_index(name);
-          if (index < 0) $fatal(1, "colwear_model: %s:%0d: unknown name %s", file, line_number, name);
-          if (seen[index]) $fatal(1, "colwear_model: %s:%0d: %s given twice", file, line_number, name);
-          if (!is_number(text))
-            $fatal(1, "colwear_model: %s:%0d: garbled value '%s' for %s", file, line_number, text, name);
-          set(index, text.atoreal());
-          seen[index] = 1'b1;
-        end
+        if ($sscanf(line, "%s", name) != 1 || name[0] == "#") continue;
+        // the count is left unread, as Verilator returns -1 where the line ends before the third word
+        text = "";
+        rest = "";
+        void'($sscanf(line, "%s %s %s", name, text, rest));
+        if (text == "" || rest != "" || !is_number(text))
+          $fatal(1, "colwear_model: %s:%0d: expected 'name value', got: %s", file, line_number, line);
+        value = text.atoreal();
+        index = -1;
+        foreach (names[position]) if (names[position] == name) index = position;
+        if (index < 0) $fatal(1, "colwear_model: %s:%0d: unknown name %s", file, line_number, name);
+        if (seen[index]) $fatal(1, "colwear_model: %s:%0d: %s given twice", file, line_number, name);
+        seen[index] = 1'b1;
+        case (index)
+          0:  vdd = value;
+          1:  beta = value;
+          2:  v_ov = value;
+          3:  alpha = value;
+          4:  lambda = value;
+          5:  v_low = value;
+          6:  v_top = value;
+          7:  c_mon = value;
+          8:  c_bitline = value;
+          9:  t_fixed = value;
+          10: jitter = value;
+          11: t_ready = value;
+          default: t_access = value;
+        endcase
       end
       $fclose(handle);
 
-      for (int index = 0; index < PARAMETER_COUNT; index++)
-        if (!seen[index]) $fatal(1, "colwear_model: %s has no %s", file, parameter_name(index));
+      foreach (names[position])
+        if (!seen[position]) $fatal(1, "colwear_model: %s has no %s", file, names[position]);
       check(file);
     endfunction
 
@@ -208,25 +173,6 @@ package colwear_model_pkg;
       return radius * $cos(6.283185307179586 * uniform());
     endfunction
   endclass
-
-  // period equations, in SI units
-  function automatic real read_current(colwear_params p, real v, real dvt);
-    return p.beta * $pow(p.v_ov - dvt, p.alpha) * (1.0 + p.lambda * (v - p.v_low));
-  endfunction
-
-  function automatic real capacitance(colwear_params p, bit mcap);
-    return p.c_bitline + (mcap ? p.c_mon : 0.0);
-  endfunction
-
-  function automatic real t_dis(colwear_params p, real dvt, bit mcap);
-    if (dvt >= p.v_ov) $fatal(1, "colwear_model: a shift of %g V leaves no overdrive", dvt);
-    return capacitance(p, mcap) * $ln(1.0 + p.lambda * (p.v_top - p.v_low))
-           / (p.lambda * p.beta * $pow(p.v_ov - dvt, p.alpha));
-  endfunction
-
-  function automatic real period(colwear_params p, real dvt, bit mcap, real offset);
-    return (p.t_fixed + t_dis(p, dvt, mcap)) * (1.0 + offset);
-  endfunction
 
 endpackage
 

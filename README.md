@@ -72,7 +72,7 @@ A block bench of `benches/block/` in plain ngspice:
 
     make block BENCH=monitor_slice CORNER=ss_cold
 
-The macro benches (function, read, wakeup, leakage, power, monitor_macro) are written by `scripts/gen_benches.py` (`make benches`). `make layout` draws the column. `make logic` runs the sequencer's benches and `make flow` its OpenROAD flow, as sign-off does. Outside CI, `make crossings`, `make wakeup-sweep` and `make spread` make the circuit records, `make model-inputs` fits the model at every corner (model/params) and takes the mismatch for the records from the separation run (model/mismatch.csv), `make records` runs the long records on the model, and `make plots` draws the datasheet's plots (it needs matplotlib).
+The macro benches (function, read, wakeup, leakage, power, monitor_macro) are written by `scripts/gen_benches.py` (`make benches`). signoff renames the inner nets and devices of the drawn column only where a deck instantiates the column directly, so the benches that reach it inside the macro or shift one of its devices (function, wakeup, power, leakage, monitor_macro, sensitivity, separation) run through `scripts/run_deck.py`, which gives those names their extracted form. That limit of signoff stands in signoff/pending. `make layout` draws the column. `make logic` runs the sequencer's benches and `make flow` its OpenROAD flow, as sign-off does. Outside CI, `make crossings`, `make wakeup-sweep` and `make spread` make the circuit records, `make model-inputs` fits the model at every corner (model/params) and takes the mismatch for the records from the separation run (model/mismatch.csv), `make records` runs the long records on the model, `make energy` splits the power bench's energy a cycle by block for the schematic and the extracted column, and `make plots` draws the datasheet's plots (it needs matplotlib).
 
 ## Documents
 
