@@ -49,7 +49,7 @@ Columns locked through the header
    With all 16 loops running, VDDP sagged from 1.77 V to 1.26 V at tt and the columns locked at 5.2 ns. The D register now loads on the edge that registers TM, and only the columns whose mask bit is 1 switch in their capacitors and run. The others keep their array precharge on through IDLEB. One column alone dips VDDP by 55 mV at tt and runs at its own period.
 
 Loop slower once drawn
-   The extracted column oscillates at 12.8 ns at tt against 9.7 ns for the schematic, and at 14.6 ns against 10.8 ns at ss_cold. The column is about 580 um tall, and the sensor output (50 fF), the refill gate (51 fF), the one-shot's inner nodes (14 to 16 fF each) and the bitlines (63 and 70 fF) carry long wires. The fixed part of the period grew, so the drop for 50 mV is 6.0 % at tt against 6.3 % on the schematic. A shorter periphery with the loop cells side by side is the fix, and is not drawn yet.
+   The first column, about 580 um tall, oscillated at 12.8 ns at tt against 9.7 ns for the schematic, and at 14.6 ns against 10.8 ns at ss_cold. The column now stands 389 um tall with the monitor's cells next to each other below the bitline loads, which cut the sensor output from 50 to 27 fF and the refill gate from 51 to 15 fF, and still runs at 12.99 ns at tt against 9.79 ns for the schematic (sensitivity bench, extracted column and schematic). One-off runs of the extracted netlist with the wiring capacitance of chosen nets removed placed the cause. Without any wiring the loop runs at 9.45 ns, and with only the bitlines, m and mb wired at 9.92 ns. The rest comes from the level sensor, the one-shot and the refill driver together, whose inner nodes carry 4 to 15 fF of wiring each, about as much as their gates. The longer delay chain widens the refill pulse from 0.45 to 0.95 ns, which refills m to 1.81 V instead of 1.74 V, and the slower sensor holds its output high until the pulse ends. With only the delay chain unwired the one-shot fires twice and the period grows to 13.6 ns, so these cells must be made fast together. Reordering their rows to shorten the tracks changed these nets by under 1 fF, since most of their capacitance is in each terminal's straps and stubs. The fix is a compact drawing of the level sensor, one-shot and refill driver with their inner nets on local interconnect, and it is not drawn yet.
 
 Active power on the extracted column
    The power bench, started from power-down with the words preloaded, gave 1.31 mW at tt on the extracted column against the 0.5 mW limit. The mean current of each of the last eight cycles was flat, so the keepers filling the monitor capacitors after wake-up were not the cause. A copy of the power bench that fed each block of the 16 extracted columns from a source of its own (a one-off diagnostic run, not kept) showed the array precharge at 261 uA, which restores the bitlines, the level sensors at 199 uA, the sense amplifiers at 99 uA, the divider at 56 uA and the array, control and decoder at 117 uA. Every read held the word line for the whole high phase and so discharged a bitline fully, and each slow bitline swing drove the level sensor's Schmitt triggers through their crowbar region and clocked the first divider stage. A latch now holds SAE until CLK falls and ends a read's word line when SAE fires, which leaves a read split of about 0.36 V (1.02 mW). A footer on each Schmitt trigger and a pull-up on its trip node, both driven by the column's test-mode enable, keep the level sensor still outside test mode (0.787 mW). The rest is in the write bitlines, about 180 fF each once drawn (estimated from that run's precharge current), of which the sensor gates and the refill and switch drains are about half, in the sense amplifiers and in the clock. With the word-line pulse at the fall of CLK removed (below) and the bench's window cut to two writes and two reads, the figure is 0.714 mW, and active_power stays in signoff/pending.
@@ -115,13 +115,19 @@ Gate contacts beside P+ taps
    The gate contact strip of an nMOS row sat 0.22 um from the P+ tap row above it, under the 0.235 um that licon.9 and psdm.5a require. A 0.1 um gap now precedes every tap row. The bitcell broke the same rule at its word-line poly contact (0.19 um from the substrate tap), and one cross-coupling contact sat 0.23 um from the pull-up diffusion. The tap strip was cut to 0.32 um and the contact moved down by 0.01 um.
 
 Diffusion too far from a tap
-   With a tap row only every ten device rows, the 15 um capacitor fingers and long nMOS runs broke the 15 um diffusion-to-tap rule (LU.2, LU.3). Tap rows are now placed by distance, at most 8 um of devices apart.
+   With a tap row only every ten device rows, the 15 um capacitor fingers and long nMOS runs broke the 15 um diffusion-to-tap rule (LU.2, LU.3). Tap rows are now placed by distance, so that no diffusion lies more than 10 um from a tap of its well.
 
 Out of tracks
    The first floorplan, 14 vertical metal 3 tracks on a 9 um pitch, ran out in the flip-flops and the sense amplifier. Every second flip-flop is now mirrored, the sense amplifier rows are grouped by stage, and the pitch is 10.24 um with 16 tracks.
 
 Long bitlines
-   With the bitline loads spread down the column, the bitlines carried 90 to 100 fF of wiring. Placing every bitline load (precharge, write driver, sense amplifier, level sensor, refill, capacitor switches) next to the array brought them to 63 and 70 fF.
+   With the bitline loads spread down the column, the bitlines carried 90 to 100 fF of wiring. Placing every bitline load (precharge, write driver, sense amplifier, level sensor, refill, capacitor switches) next to the array brought them to 63 and 70 fF. With the monitor behind its switches and the periphery at 389 um, a read sees 53 fF on BL and 55 fF on BLB (``make bitline-cap`` at tt, extracted column).
+
+Sense amplifier resolving against the split
+   In the 389 um column a read of 0 failed at tt and ss_cold although the bitlines were 280 mV apart at SAE. The SAE track ran beside the track of SA and not beside that of SAB, and the 2.8 fF between them lifted SA as SAE rose, so the latch resolved the wrong way. The read passed once that one capacitor was taken out of the extracted netlist. The nets of a mirrored row of the bitlines, sense amplifier, level sensor and monitor capacitors now take mirrored tracks, which puts SA and SAB each between a supply track and a mirrored neighbour. The read then gives 1.98 ns at tt and 3.02 ns at ss_cold (read bench, extracted column).
+
+Metal 3 stubs below the minimum area
+   A net whose terminals all lay in one row got a track of 0.67 um, under the 0.24 um2 of m3.6. Every track is now at least 0.75 um long.
 
 Wire-load capacitors refused by LVS
    column.spice still held the estimated bitline capacitors, which LVS rejects as ideal elements. They were removed once the drawn wiring was extracted.

@@ -9,8 +9,8 @@ set words 16
 set track_pitch 0.64
 set tracks 16
 set track_width 0.34
-set tap_distance 8.0
-set finger_max 3.0
+set tap_distance 10.0
+set finger_max 0.6
 set pair_gap 0.6
 
 proc u {v} { return [expr {round($v * 200)}] }
@@ -136,41 +136,55 @@ proc bitcell {y wl} {
 # periphery rows
 set rows {}
 set mirror 0
+set group 0
 
 # drawn fingers need not follow nf: netgen merges parallel devices
-proc fingers {w finger} {
-    set n [expr {max(1, int(ceil($w / $finger - 1e-9)))}]
-    while {abs(round($w / $n * 200) - $w / $n * 200) > 1e-6} { incr n }
+proc fingers {w l finger limit} {
+    set most [expr {max(1, int(floor(($limit - 0.29) / (0.29 + $l))))}]
+    set n [expr {min($most, int(floor($w / 0.42 + 1e-9)), max(1, int(ceil($w / $finger - 1e-9))))}]
+    set n [expr {max(1, $n)}]
+    while {$n > 1 && abs(round($w / $n * 200) - $w / $n * 200) > 1e-6} { incr n -1 }
     return $n
 }
 
+proc side_limit {gap} {
+    global axis
+    return [expr {$axis - $gap / 2.0 - 0.3}]
+}
+
 proc dev {type w l nf nets {split 1} {finger ""}} {
-    global rows finger_max
+    global rows finger_max group pair_gap
     if {$finger eq ""} { set finger $finger_max }
     set wr [expr {double($w) / $split}]
+    set n [fingers $wr $l $finger [side_limit $pair_gap]]
     for {set i 0} {$i < $split} {incr i} {
-        lappend rows [dict create kind dev well [expr {$type eq "nfet" ? "n" : "p"}] \
-            devices [list [list $type $wr $l [fingers $wr $finger] $nets 0]]]
+        lappend rows [dict create kind dev group $group well [expr {$type eq "nfet" ? "n" : "p"}] \
+            devices [list [list $type $wr $l $n $nets 0]]]
     }
 }
 
-proc pair {type w l nf left right {split 1} {finger ""}} {
-    global rows finger_max mirror
+proc pair {type w l nf left right {split 1} {finger ""} {gap ""}} {
+    global rows finger_max mirror group pair_gap
     if {$finger eq ""} { set finger $finger_max }
+    if {$gap eq ""} { set gap $pair_gap }
     if {$mirror} { lassign [list $right $left] left right }
     set wr [expr {double($w) / $split}]
-    set n [fingers $wr $finger]
+    set n [fingers $wr $l $finger [side_limit $gap]]
     for {set i 0} {$i < $split} {incr i} {
-        lappend rows [dict create kind pair well [expr {$type eq "nfet" ? "n" : "p"}] \
+        lappend rows [dict create kind pair group $group gap $gap well [expr {$type eq "nfet" ? "n" : "p"}] \
             devices [list [list $type $wr $l $n $left 0] [list $type $wr $l $n $right 1]]]
     }
 }
 
 # mos geometry, diffusion from (x0, y0), gates vertical
-proc mos_geom {type w l nf flip x0 y0 level} {
+# Devices that share a row take their drain and gate levels from the row's narrowest and
+# widest finger, so every stub level is common to the row.
+proc mos_geom {type w l nf flip x0 y0 level {low ""} {high ""}} {
     set sd 0.29
     set step [expr {$sd + $l}]
     set fw [expr {double($w) / $nf}]
+    if {$low eq ""} { set low $fw }
+    if {$high eq ""} { set high $fw }
     set source {}
     set drain {}
     for {set j 0} {$j <= $nf} {incr j} {
@@ -181,16 +195,16 @@ proc mos_geom {type w l nf flip x0 y0 level} {
     set g1 [expr {$x0 + ($nf - 1) * $step + $sd + $l / 2.0}]
     return [dict create fw $fw step $step width [expr {$nf * $step + $sd}] \
         source $source drain $drain pc0 [expr {$g0 - 0.085}] pc1 [expr {$g1 + 0.085}] \
-        ys [expr {$y0 - 0.40}] yd [expr {$y0 + $fw / 2.0}] \
-        yg [expr {$y0 + $fw + ($level == 1 ? 0.34 : 0.82)}]]
+        ys [expr {$y0 - 0.40}] yd [expr {$y0 + $low / 2.0}] \
+        yg [expr {$y0 + $high + ($level == 1 ? 0.34 : 0.82)}]]
 }
 
 proc mos_width {w l nf} {
     return [expr {$nf * (0.29 + $l) + 0.29}]
 }
 
-proc mos_draw {type w l nf flip x0 y0 level xs xg} {
-    set m [mos_geom $type $w $l $nf $flip $x0 $y0 $level]
+proc mos_draw {type w l nf flip x0 y0 level xs xg {low ""} {high ""}} {
+    set m [mos_geom $type $w $l $nf $flip $x0 $y0 $level $low $high]
     set fw [dict get $m fw]
     set top [expr {$y0 + $fw}]
     set diff [expr {$type eq "nfet" ? "ndiff" : "pdiff"}]
@@ -364,19 +378,20 @@ set mon(switch_n) {8 0.15 2}
 set mon(switch_p) {36 0.15 6}
 set mon(keeper) {1 0.15 1}
 set mon(cap) {60 2 15}
-set mon(cap_rows) 4
+set mon(cap_rows) 2
+set mon(cap_finger) 15
 
 proc monitor_switches {p men menb bl blb} {
     global mon
-    pair pfet {*}$mon(switch_p) [list $bl $menb $p.top] [list $blb $menb $p.topb] 2
+    pair pfet {*}$mon(switch_p) [list $bl $menb $p.top] [list $blb $menb $p.topb]
     pair pfet {*}$mon(keeper) [list $p.top $men VDDP] [list $p.topb $men VDDP]
     pair nfet {*}$mon(switch_n) [list $bl $men $p.top] [list $blb $men $p.topb]
 }
 
-# gate capacitance, one finger a side at this pitch
+# gate capacitance, two fingers a side on one diffusion across the pitch
 proc monitor_caps {p} {
     global mon
-    pair nfet {*}$mon(cap) [list VSS $p.top VSS] [list VSS $p.topb VSS] $mon(cap_rows) 100
+    pair nfet {*}$mon(cap) [list VSS $p.top VSS] [list VSS $p.topb VSS] $mon(cap_rows) $mon(cap_finger) -0.29
 }
 
 # refill
@@ -388,7 +403,7 @@ set refill(inv_n) {3 0.15 1}
 
 proc refill_load {p bl blb} {
     global refill
-    pair pfet {*}$refill(load) [list $bl $p.gate VDDP] [list $blb $p.gate VDDP] 2
+    pair pfet {*}$refill(load) [list $bl $p.gate VDDP] [list $blb $p.gate VDDP]
 }
 
 proc refill_driver {p pulseb} {
@@ -495,72 +510,34 @@ proc tff {p ck rb q {flipped 0}} {
 }
 
 # column, nearest the array first, bitline loads before the rest
-precharge xpre PREB xid.y bl blb
-write_driver xwd WEN D bl blb
-sense_amp xsa SAE bl blb Q
-monitor_switch xms ten xtn.y bl blb m mb
-level_sensor xls m mb s ten
-refill_load xrf m mb
-monitor_switches xmc menc mencb m mb
-monitor_caps xmc
-inv xdi inv D xdi.y
-nand2 xid TMEN xdi.y xid.y
-nand2 xmn MEN D xmn.y
-inv xme inv4 xmn.y menc
-inv xmb1 inv4 xmn.y xmb1.y
-inv xmb2 inv16 xmb1.y mencb
-nand2 xtn TMEN D xtn.y
-inv xte inv4 xtn.y ten
-refill_driver xrf pulseb
-one_shot xos s ten pulseb
-tff xd0 s ten m0
-tff xd1 m0 ten m1 1
-tff xd2 m1 ten m2
-tff xd3 m2 ten MON 1
-
-# placement, bottom up, with a tap row at every well change and every 8 um for latch-up
-set placed {}
-set runs {}
-set y 0.0
-set well ""
-set tap_y 0.0
-foreach row [lreverse $rows] {
-    set rwell [dict get $row well]
-    set spec [lindex [dict get $row devices] 0]
-    set fw [expr {double([lindex $spec 1]) / [lindex $spec 3]}]
-    if {$rwell ne $well || $y + $fw - $tap_y > $tap_distance} {
-        if {$rwell ne $well} {
-            if {$well ne ""} {
-                lappend runs [list $well $run_start [expr {$y - 0.14}]]
-                set y [expr {$y + 0.6}]
-            }
-            set run_start $y
-            set well $rwell
-        }
-        # clear the gate contacts of the row below by psdm.5a
-        set y [expr {$y + 0.1}]
-        lappend placed [dict create kind tap well $well y0 $y]
-        set tap_y $y
-        set y [expr {$y + 0.64}]
-    }
-    set y0 [expr {$y + 0.56}]
-    dict set row y0 $y0
-    set top [expr {$fw + ([dict get $row kind] eq "pair" ? 0.98 : 0.50)}]
-    set y [expr {$y0 + $top + 0.14}]
-    lappend placed $row
+# Cells of one group share well runs and rows.
+set groups {
+    {{write_driver xwd WEN D bl blb}}
+    {{sense_amp xsa SAE bl blb Q}}
+    {{precharge xpre PREB xid.y bl blb}}
+    {{monitor_switch xms ten xtn.y bl blb m mb}}
+    {{nand2 xtn TMEN D xtn.y} {inv xte inv4 xtn.y ten} {inv xdi inv D xdi.y} {nand2 xid TMEN xdi.y xid.y}}
+    {{nand2 xmn MEN D xmn.y} {inv xme inv4 xmn.y menc} {inv xmb1 inv4 xmn.y xmb1.y} {inv xmb2 inv16 xmb1.y mencb}}
+    {{monitor_switches xmc menc mencb m mb}}
+    {{monitor_caps xmc}}
+    {{refill_load xrf m mb}}
+    {{refill_driver xrf pulseb}}
+    {{one_shot xos s ten pulseb}}
+    {{level_sensor xls m mb s ten}}
+    {{tff xd0 s ten m0}}
+    {{tff xd1 m0 ten m1 1}}
+    {{tff xd2 m1 ten m2}}
+    {{tff xd3 m2 ten MON 1}}
 }
-lappend runs [list $well $run_start [expr {$y - 0.14}]]
+foreach calls $groups {
+    incr group
+    foreach call $calls { {*}$call }
+}
 
-# junction to the array
-set junction_blb [expr {$y + 0.30}]
-set junction_bl [expr {$junction_blb + 0.50}]
-set junction_vss [expr {$junction_bl + 0.50}]
-set array_bottom [expr {$junction_vss + 0.45}]
-
-# terminals and sides
+# sides of the pair nets
 # The two devices of a pair row put their source and drain stubs on the same levels, so
-# each of those nets keeps to its device's side of the axis.
-set terminals {}
+# each of those nets keeps to its device's side of the axis. VSS and VDDP run on the two
+# middle tracks, left and right of the axis.
 set side [dict create bl L blb R]
 proc keep_side {net s} {
     global side
@@ -571,116 +548,396 @@ proc keep_side {net s} {
     dict set side $net $s
 }
 
-set drawn {}
-foreach row $placed {
-    set y0 [dict get $row y0]
-    if {[dict get $row kind] eq "tap"} {
-        set net [expr {[dict get $row well] eq "n" ? "VSS" : "VDDP"}]
-        lappend terminals [list $net [expr {$y0 + 0.25}]]
-        continue
-    }
-    set devices [dict get $row devices]
-    set pair [expr {[llength $devices] == 2}]
-    set items {}
-    foreach spec $devices {
-        lassign $spec type w l nf nets flip
-        set width [mos_width $w $l $nf]
-        if {!$pair} {
-            set x0 [expr {round(($axis - $width / 2.0) * 200) / 200.0}]
-        } elseif {!$flip} {
-            set x0 [expr {$axis - $pair_gap / 2.0 - $width}]
-        } else {
-            set x0 [expr {$axis + $pair_gap / 2.0}]
-        }
-        set level [expr {$flip ? 2 : 1}]
-        set m [mos_geom $type $w $l $nf $flip $x0 $y0 $level]
-        lassign $nets d g s
-        lappend terminals [list $s [dict get $m ys]] [list $d [dict get $m yd]] [list $g [dict get $m yg]]
-        lappend items [list $type $w $l $nf $flip $x0 $y0 $level $nets $m]
-    }
-    if {$pair} {
-        lassign [lindex $devices 0 4] dl gl sl
-        lassign [lindex $devices 1 4] dr gr sr
-        if {$sl ne $sr} { keep_side $sl L; keep_side $sr R }
-        if {$dl ne $dr} { keep_side $dl L; keep_side $dr R }
-    }
-    lappend drawn $items
+proc pair_sides {left right} {
+    lassign $left dl gl sl
+    lassign $right dr gr sr
+    if {$sl ne $sr} { keep_side $sl L; keep_side $sr R }
+    if {$dl ne $dr} { keep_side $dl L; keep_side $dr R }
 }
-lappend terminals [list bl $junction_bl] [list blb $junction_blb] [list VSS $junction_vss]
 
-# tracks, left edge first
-set spans [dict create]
-foreach t $terminals {
-    lassign $t net yt
-    if {[dict exists $spans $net]} {
-        lassign [dict get $spans $net] lo hi
-        dict set spans $net [list [expr {min($lo, $yt - 0.17)}] [expr {max($hi, $yt + 0.17)}]]
-    } else {
-        dict set spans $net [list [expr {$yt - 0.17}] [expr {$yt + 0.5}]]
+foreach row $rows {
+    if {[dict get $row kind] eq "pair"} {
+        pair_sides [lindex [dict get $row devices] 0 4] [lindex [dict get $row devices] 1 4]
     }
 }
-set middle [expr {$tracks / 2}]
-set track_x {}
-for {set i 0} {$i < $tracks} {incr i} {
-    lappend track_x [expr {$axis + ($i - ($tracks - 1) / 2.0) * $track_pitch}]
-}
-set track_end [lrepeat $tracks -1e9]
-lset track_end [expr {$middle - 1}] 1e9
-lset track_end $middle 1e9
-set track_of [dict create VSS [expr {$middle - 1}] VDDP $middle]
-set order [lsort -real -index 1 [lmap {net span} $spans {
-    if {$net in {VSS VDDP}} continue
-    list $net [lindex $span 0]
-}]]
-foreach item $order {
-    set net [lindex $item 0]
-    lassign [dict get $spans $net] lo hi
-    set s [expr {[dict exists $side $net] ? [dict get $side $net] : ""}]
-    set free {0 0}
-    for {set i 0} {$i < $tracks} {incr i} {
-        if {[lindex $track_end $i] + 0.3 <= $lo} { lset free [expr {$i >= $middle}] [expr {[lindex $free [expr {$i >= $middle}]] + 1}] }
-    }
-    # a free net takes the side whose busiest point within its span is least busy
-    if {$s eq ""} {
-        set points [list $lo]
-        set members {}
-        dict for {other span} $spans {
-            if {[dict exists $track_of $other]} {
-                set k [expr {[dict get $track_of $other] >= $middle}]
-            } elseif {[dict exists $side $other]} {
-                set k [expr {[dict get $side $other] eq "R"}]
-            } else continue
-            lassign $span olo ohi
-            if {$olo > $hi || $ohi < $lo} continue
-            lappend members [list $k $olo $ohi]
-            if {$olo > $lo} { lappend points $olo }
-        }
-        set peak {0 0}
-        foreach y $points {
-            set live {0 0}
-            foreach member $members {
-                lassign $member k olo ohi
-                if {$olo <= $y && $y <= $ohi} { lset live $k [expr {[lindex $live $k] + 1}] }
+
+# side map after putting left and right in one row, or nothing if they clash
+proc share_sides {left right} {
+    global side
+    set trial $side
+    foreach k {0 2} {
+        set a [lindex $left $k]
+        set b [lindex $right $k]
+        if {$a eq $b} continue
+        foreach {net s} [list $a L $b R] {
+            if {$net eq "VSS" || $net eq "VDDP"} {
+                if {($net eq "VSS") != ($s eq "L")} { return {} }
+                continue
             }
-            foreach k {0 1} { lset peak $k [expr {max([lindex $peak $k], [lindex $live $k])}] }
+            if {[dict exists $trial $net] && [dict get $trial $net] ne $s} { return {} }
+            dict set trial $net $s
         }
-        set s [expr {[lindex $peak 0] <= [lindex $peak 1] ? "L" : "R"}]
     }
-    set best -1
-    for {set i 0} {$i < $tracks} {incr i} {
-        if {$s eq "L" && $i >= $middle} continue
-        if {$s eq "R" && $i < $middle} continue
-        set end [lindex $track_end $i]
-        if {$end + 0.3 > $lo} continue
-        if {$best < 0 || $end > [lindex $track_end $best]} { set best $i }
+    return [list $trial]
+}
+
+proc finger_width {spec} {
+    lassign $spec type w l nf
+    return [expr {double($w) / $nf}]
+}
+
+proc swap {spec} {
+    lassign [lindex $spec 4] d g s
+    return [lreplace $spec 4 4 [list $s $g $d]]
+}
+
+# single devices of one cell and well share rows, two to a row, where their nets allow
+proc share_rows {list} {
+    global side pair_gap axis
+    set limit [expr {$axis - $pair_gap / 2.0 - 0.3}]
+    set out {}
+    set used {}
+    for {set i 0} {$i < [llength $list]} {incr i} {
+        if {$i in $used} continue
+        set row [lindex $list $i]
+        if {[dict get $row kind] ne "dev"} { lappend out $row; continue }
+        set a [lindex [dict get $row devices] 0]
+        set best {}
+        for {set j [expr {$i + 1}]} {$j < [llength $list]} {incr j} {
+            if {$j in $used} continue
+            set other [lindex $list $j]
+            if {[dict get $other kind] ne "dev"} continue
+            set b [lindex [dict get $other devices] 0]
+            if {[mos_width {*}[lrange $a 1 3]] > $limit || [mos_width {*}[lrange $b 1 3]] > $limit} continue
+            set cost [expr {abs([finger_width $a] - [finger_width $b])}]
+            # source and drain may swap, as a mos device is symmetric
+            foreach {l r} [list $a $b $b $a] {
+                foreach l [list $l [swap $l]] {
+                    foreach r [list $r [swap $r]] {
+                        set trial [share_sides [lindex $l 4] [lindex $r 4]]
+                        if {$trial eq ""} continue
+                        if {$best eq "" || $cost < [lindex $best 0]} { set best [list $cost $j $l $r [lindex $trial 0]] }
+                    }
+                }
+            }
+        }
+        if {$best eq ""} { lappend out $row; continue }
+        lassign $best cost j l r trial
+        lappend used $j
+        set side $trial
+        lset r 5 1
+        dict set row kind pair
+        dict set row gap $pair_gap
+        dict set row devices [list $l $r]
+        lappend out $row
     }
-    if {$best < 0} {
-        dict for {other i} $track_of { set owner($i) $other }
-        for {set i 0} {$i < $tracks} {incr i} { puts "track $i [format %.1f [lindex $track_end $i]] $owner($i)" }
-        error "no track for $net at [format %.2f $lo]"
+    return $out
+}
+
+# each cell keeps its rows together, with the well the cell above ended in first
+set packed {}
+set last ""
+for {set g 1} {$g <= $group} {incr g} {
+    set wells [dict create n {} p {}]
+    foreach row $rows {
+        if {[dict get $row group] == $g} { dict lappend wells [dict get $row well] $row }
     }
-    lset track_end $best $hi
-    dict set track_of $net $best
+    set order [expr {$last eq "p" ? {p n} : {n p}}]
+    foreach w $order {
+        set list [dict get $wells $w]
+        if {![llength $list]} continue
+        lappend packed {*}[share_rows $list]
+        set last $w
+    }
+}
+set rows {}
+foreach row $packed { lappend rows [dict set row id [llength $rows]] }
+
+# a pair row takes one gate level where both gates can keep to their own sides
+proc gate_sides {left right} {
+    global side
+    set a [lindex $left 1]
+    set b [lindex $right 1]
+    if {$a eq $b} { return 1 }
+    if {$a in {VSS VDDP} || $b in {VSS VDDP}} { return 0 }
+    foreach {net s} [list $a L $b R] {
+        if {[dict exists $side $net] && [dict get $side $net] ne $s} { return 0 }
+    }
+    dict set side $a L
+    dict set side $b R
+    return 1
+}
+
+set rows [lmap row $rows {
+    set flat 0
+    if {[dict get $row kind] eq "pair"} {
+        set flat [gate_sides {*}[lmap spec [dict get $row devices] { lindex $spec 4 }]]
+    }
+    dict set row flat $flat
+    set row
+}]
+
+# placement, bottom up, with a tap row at every well change
+# Every diffusion lies within 10 um of a tap row of its well, inside the kit's 15 um latch-up
+# rule. Taps below and above a stretch of rows both count, so taps of one run can be up to
+# twice that far apart.
+proc tap_row {} {
+    global placed well y tap_y
+    # clear the gate contacts of the row below by psdm.5a
+    set y [expr {$y + 0.1}]
+    lappend placed [dict create kind tap well $well y0 $y]
+    set tap_y $y
+    set y [expr {$y + 0.64}]
+}
+
+proc close_run {} {
+    global runs well run_start y reach tap_y tap_distance
+    if {$reach - $tap_y - 0.5 > $tap_distance} { tap_row }
+    lappend runs [list $well $run_start [expr {$y - 0.14}]]
+}
+
+# bitlines, monitor nodes and the inner nets of the sense amplifier, level sensor and capacitors
+proc mirrored {a b} {
+    if {$a eq "bl" && $b eq "blb"} { return 1 }
+    if {$a eq "m" && $b eq "mb"} { return 1 }
+    return [expr {[regexp {^(xsa|xls|xmc)\.} $a] && [regexp {^(xsa|xls|xmc)\.} $b]}]
+}
+
+proc place_and_route {} {
+    uplevel #0 {
+        set placed {}
+        set runs {}
+        set y 0.0
+        set well ""
+        set tap_y 0.0
+        set reach 0.0
+
+        foreach row [lreverse $rows] {
+            set rwell [dict get $row well]
+            set widths [lmap spec [dict get $row devices] { finger_width $spec }]
+            set fw [tcl::mathfunc::max {*}$widths]
+            dict set row low [tcl::mathfunc::min {*}$widths]
+            dict set row high $fw
+            set top [expr {$fw + ([dict get $row kind] eq "pair" && ![dict get $row flat] ? 0.98 : 0.50)}]
+            if {$rwell ne $well} {
+                if {$well ne ""} {
+                    close_run
+                    set y [expr {$y + 0.6}]
+                }
+                set run_start $y
+                set well $rwell
+                tap_row
+            } elseif {$y + 0.56 + $top + 0.14 + 0.1 - $tap_y - 0.5 > 2 * $tap_distance} {
+                tap_row
+            }
+            set y0 [expr {$y + 0.56}]
+            dict set row y0 $y0
+            set reach [expr {$y0 + $fw}]
+            set y [expr {$y0 + $top + 0.14}]
+            lappend placed $row
+        }
+        close_run
+
+        # junction to the array
+        set junction_blb [expr {$y + 0.30}]
+        set junction_bl [expr {$junction_blb + 0.50}]
+        set junction_vss [expr {$junction_bl + 0.50}]
+        set array_bottom [expr {$junction_vss + 0.45}]
+
+        # terminals
+        set terminals {}
+        set drawn {}
+        set drawn_ids {}
+        foreach row $placed {
+            set y0 [dict get $row y0]
+            if {[dict get $row kind] eq "tap"} {
+                set net [expr {[dict get $row well] eq "n" ? "VSS" : "VDDP"}]
+                lappend terminals [list $net [expr {$y0 + 0.25}]]
+                continue
+            }
+            set devices [dict get $row devices]
+            set pair [expr {[llength $devices] == 2}]
+            set low [dict get $row low]
+            set high [dict get $row high]
+            set items {}
+            foreach spec $devices {
+                lassign $spec type w l nf nets flip
+                set width [mos_width $w $l $nf]
+                if {!$pair} {
+                    set x0 [expr {round(($axis - $width / 2.0) * 200) / 200.0}]
+                } elseif {!$flip} {
+                    set x0 [expr {$axis - [dict get $row gap] / 2.0 - $width}]
+                } else {
+                    set x0 [expr {$axis + [dict get $row gap] / 2.0}]
+                }
+                set level [expr {$flip && ![dict get $row flat] ? 2 : 1}]
+                set m [mos_geom $type $w $l $nf $flip $x0 $y0 $level $low $high]
+                lassign $nets d g s
+                lappend terminals [list $s [dict get $m ys]] [list $d [dict get $m yd]] [list $g [dict get $m yg]]
+                lappend items [list $type $w $l $nf $flip $x0 $y0 $level $nets $m $low $high]
+            }
+            if {$pair} {
+                pair_sides [lindex $devices 0 4] [lindex $devices 1 4]
+            }
+            lappend drawn $items
+            lappend drawn_ids [dict get $row id]
+        }
+        lappend terminals [list bl $junction_bl] [list blb $junction_blb] [list VSS $junction_vss]
+
+        # tracks, left edge first
+        set spans [dict create]
+        foreach t $terminals {
+            lassign $t net yt
+            if {[dict exists $spans $net]} {
+                lassign [dict get $spans $net] lo hi
+                dict set spans $net [list [expr {min($lo, $yt - 0.17)}] [expr {max($hi, $yt + 0.17)}]]
+            } else {
+                dict set spans $net [list [expr {$yt - 0.17}] [expr {$yt + 0.5}]]
+            }
+        }
+        # a lone stub still needs the metal 3 minimum area
+        dict for {net span} $spans {
+            lassign $span lo hi
+            if {$hi - $lo < 0.75} { dict set spans $net [list $lo [expr {$lo + 0.75}]] }
+        }
+
+        set middle [expr {$tracks / 2}]
+        set track_x {}
+        for {set i 0} {$i < $tracks} {incr i} {
+            lappend track_x [expr {$axis + ($i - ($tracks - 1) / 2.0) * $track_pitch}]
+        }
+        set track_end [lrepeat $tracks -1e9]
+        lset track_end [expr {$middle - 1}] 1e9
+        lset track_end $middle 1e9
+        set track_of [dict create VSS [expr {$middle - 1}] VDDP $middle]
+        set partner [dict create]
+        foreach items $drawn {
+            if {[llength $items] != 2} continue
+            foreach a [lindex $items 0 8] b [lindex $items 1 8] {
+                if {$a eq $b || ![mirrored $a $b]} continue
+                if {[dict exists $partner $a] || [dict exists $partner $b]} continue
+                dict set partner $a $b
+                dict set partner $b $a
+            }
+        }
+        set order [lsort -real -index 1 [lmap {net span} $spans {
+            if {$net in {VSS VDDP}} continue
+            list $net [lindex $span 0]
+        }]]
+        foreach item $order {
+            set net [lindex $item 0]
+            lassign [dict get $spans $net] lo hi
+            set s [expr {[dict exists $side $net] ? [dict get $side $net] : ""}]
+            set free {0 0}
+            for {set i 0} {$i < $tracks} {incr i} {
+                if {[lindex $track_end $i] + 0.3 <= $lo} { lset free [expr {$i >= $middle}] [expr {[lindex $free [expr {$i >= $middle}]] + 1}] }
+            }
+            # a free net takes the side whose busiest point within its span is least busy
+            if {$s eq ""} {
+                set points [list $lo]
+                set members {}
+                dict for {other span} $spans {
+                    if {[dict exists $track_of $other]} {
+                        set k [expr {[dict get $track_of $other] >= $middle}]
+                    } elseif {[dict exists $side $other]} {
+                        set k [expr {[dict get $side $other] eq "R"}]
+                    } else continue
+                    lassign $span olo ohi
+                    if {$olo > $hi || $ohi < $lo} continue
+                    lappend members [list $k $olo $ohi]
+                    if {$olo > $lo} { lappend points $olo }
+                }
+                set peak {0 0}
+                foreach y $points {
+                    set live {0 0}
+                    foreach member $members {
+                        lassign $member k olo ohi
+                        if {$olo <= $y && $y <= $ohi} { lset live $k [expr {[lindex $live $k] + 1}] }
+                    }
+                    foreach k {0 1} { lset peak $k [expr {max([lindex $peak $k], [lindex $live $k])}] }
+                }
+                set s [expr {[lindex $peak 0] <= [lindex $peak 1] ? "L" : "R"}]
+            }
+            # a net of a mirrored pair takes the mirror of its partner's track where free
+            # Both sense nodes then see alike neighbours. The SAE track beside SA alone
+            # once tipped the sense amplifier the wrong way.
+            set best -1
+            set mirror -1
+            if {[dict exists $partner $net] && [dict exists $track_of [dict get $partner $net]]} {
+                set i [expr {$tracks - 1 - [dict get $track_of [dict get $partner $net]]}]
+                if {[lindex $track_end $i] + 0.3 <= $lo} { set mirror $i }
+            }
+            for {set i 0} {$i < $tracks} {incr i} {
+                if {$s eq "L" && $i >= $middle} continue
+                if {$s eq "R" && $i < $middle} continue
+                set end [lindex $track_end $i]
+                if {$end + 0.3 > $lo} continue
+                if {$best < 0 || $end > [lindex $track_end $best]} { set best $i }
+            }
+            if {$mirror >= 0} { set best $mirror }
+            if {$best < 0} {
+                dict for {other i} $track_of { set owner($i) $other }
+                for {set i 0} {$i < $tracks} {incr i} {
+                    puts "track $i [format %.1f [lindex $track_end $i]] [expr {[info exists owner($i)] ? $owner($i) : ""}]"
+                }
+                error "no track for $net at [format %.2f $lo]"
+            }
+            lset track_end $best $hi
+            dict set track_of $net $best
+        }
+    }
+}
+
+# gate stubs of a pair row, on one level, must keep apart
+proc gate_stub {item} {
+    global track_of track_x
+    lassign $item type w l nf flip x0 y0 level nets m
+    set xt [lindex $track_x [dict get $track_of [lindex $nets 1]]]
+    set pc0 [dict get $m pc0]
+    set pc1 [dict get $m pc1]
+    set xg [expr {$pc1 - $pc0 < 0.2 ? ($pc0 + $pc1) / 2.0 : [clamp $xt [expr {$pc0 + 0.1}] [expr {$pc1 - 0.1}]]}]
+    return [list [expr {min($xg - 0.16, $xt - 0.19)}] [expr {max($xg + 0.16, $xt + 0.19)}]]
+}
+
+proc gates_clash {items} {
+    lassign $items left right
+    if {[lindex $left 8 1] eq [lindex $right 8 1]} { return 0 }
+    lassign [gate_stub $left] a0 a1
+    lassign [gate_stub $right] b0 b1
+    return [expr {$a1 + 0.14 > $b0 && $b1 + 0.14 > $a0}]
+}
+
+# a pair row whose gate stubs keep apart once routed takes one gate level
+proc flatten {} {
+    global rows drawn drawn_ids
+    set ids {}
+    foreach items $drawn id $drawn_ids {
+        if {[llength $items] == 2 && [lindex $items 1 7] == 2 && ![gates_clash $items]} { lappend ids $id }
+    }
+    set rows [lmap row $rows {
+        if {[dict get $row id] in $ids} { dict set row flat 1 }
+        set row
+    }]
+    return [llength $ids]
+}
+
+proc clashes {} {
+    global drawn
+    foreach items $drawn {
+        if {[llength $items] == 2 && [lindex $items 1 7] == 1 && [gates_clash $items]} { return 1 }
+    }
+    return 0
+}
+
+place_and_route
+for {set pass 0} {$pass < 4} {incr pass} {
+    set kept [list $rows $side]
+    if {![flatten]} break
+    if {[catch place_and_route] || [clashes]} {
+        lassign $kept rows side
+        place_and_route
+        break
+    }
 }
 
 proc track {net} {
@@ -710,9 +967,9 @@ foreach row $placed {
 }
 foreach items $drawn {
     foreach item $items {
-        lassign $item type w l nf flip x0 y0 level nets m
+        lassign $item type w l nf flip x0 y0 level nets m low high
         lassign $nets d g s
-        lassign [mos_draw $type $w $l $nf $flip $x0 $y0 $level [track $s] [track $g]] xv xgv
+        lassign [mos_draw $type $w $l $nf $flip $x0 $y0 $level [track $s] [track $g] $low $high] xv xgv
         stub $s [dict get $m ys] [expr {$xv - 0.16}] [expr {$xv + 0.16}]
         stub $g [dict get $m yg] [expr {$xgv - 0.16}] [expr {$xgv + 0.16}]
         set drain [dict get $m drain]
