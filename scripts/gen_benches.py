@@ -15,6 +15,12 @@ BITS = 16
 ALL_COLUMNS = 0xFFFF
 PATTERN_WORDS = [0, 1, 14, 15]
 
+# function bench
+TEST_CYCLES = 3
+WINDOW_DELAY = 5.0
+SENSOR_EDGES = 3
+FUNCTION_STEP = 0.5
+
 INPUTS = ["EN", "CLK", "A0", "A1", "A2", "A3", "WE", "TM", "MCAP"] + [f"D{i}" for i in range(BITS)]
 PORTS = (["VDD", "VSS", "EN", "READY", "CLK", "A0", "A1", "A2", "A3", "WE"]
          + [f"D{i}" for i in range(BITS)] + [f"Q{i}" for i in range(BITS)]
@@ -157,53 +163,57 @@ def edge_count(node, start, stop, minimum):
 
 
 def function_bench(cells):
+    """Starts powered down with every pattern word complemented, so each write flips all 16 bits.
+    The pattern words are read back only after test mode, so each read also shows that test mode kept them."""
+    words = [pattern(word) for word in range(WORDS)]
+    held = [value ^ 0xFFFF if word in PATTERN_WORDS else value for word, value in enumerate(words)]
     stim = Stimulus()
-    last = 25
-    wake(stim, last)
     checks = []
-
-    # pattern in address order over words that toggle every address bit
-    for index, word in enumerate(PATTERN_WORDS):
-        stim.cycle(2 + index, address=word, write=1, data=pattern(word), test=0, mcap=0)
+    windows = []
 
     def read(edge, word):
         stim.cycle(edge, address=word, write=0)
-        checks.append((rise(edge), pattern(word)))
+        checks.append((rise(edge), words[word]))
+        return edge + 1
 
-    first_read = 2 + len(PATTERN_WORDS)
-    for index, word in enumerate(PATTERN_WORDS):
-        read(first_read + index, word)
+    def test_mode(edge, word, step_to=None):
+        stim.cycle(edge, address=word, write=0, test=1, mcap=1, data=ALL_COLUMNS)
+        if step_to is not None:
+            stim.cycle(edge + 1, address=step_to)
+        end = edge + TEST_CYCLES
+        stim.cycle(end, test=0, mcap=0)
+        windows.append((rise(edge) + WINDOW_DELAY, rise(end)))
+        return end + 1
 
-    # test mode on word 14 with every column enabled, then a read of word 1 after the edge that ends it
-    windows = []
-    stim.cycle(10, address=14, write=0, test=1, mcap=1, data=ALL_COLUMNS)
-    stim.cycle(14, address=1, test=0, mcap=0)
-    windows.append((rise(10) + 5, rise(14)))
-    read(15, 1)
-    read(16, 14)
+    # pattern in address order over words that toggle every address bit
+    edge = 1
+    for word in PATTERN_WORDS:
+        stim.cycle(edge, address=word, write=1, data=words[word], test=0, mcap=0)
+        edge += 1
+
+    # test mode on word 14, then word 1 on the first access after it
+    edge = test_mode(edge, 14)
+    edge = read(edge, 1)
 
     # test mode on word 15, its complement, with the address stepped to word 0 while it lasts
-    stim.cycle(17, address=15, test=1, mcap=1, data=ALL_COLUMNS)
-    stim.cycle(18, address=0)
-    stim.cycle(21, address=0, test=0, mcap=0)
-    windows.append((rise(17) + 5, rise(21)))
-    read(22, 15)
-    read(23, 0)
-    read(24, 14)
+    edge = test_mode(edge, 15, step_to=0)
+    for word in (0, 15, 14):
+        edge = read(edge, word)
 
-    stop = rise(last) + PERIOD / 2
+    last = edge - 1
+    wake(stim, last)
+    stop = rise(last) + PERIOD - 0.5
     lines = header("colwear function: pattern, reads and test mode on every column", cells)
     lines += stim.sources()
-    lines += ["", "* monitor capacitors start empty", ".ic " + " ".join(
-        f"v(xdut.xc{col}.xmc.ctop)=0 v(xdut.xc{col}.xmcb.ctop)=0" for col in range(BITS))]
+    lines += ["", "* powered down, pattern words complemented"] + cell_states(held) + powered_down()
     lines += ["", ".save v(vdd) " + " ".join(f"v(q{bit})" for bit in range(BITS)) + " "
-              + " ".join(f"v(xdut.xc{col}.s)" for col in range(BITS)), f".tran 0.5n {stop:g}n", ""]
+              + " ".join(f"v(xdut.xc{col}.s)" for col in range(BITS)), f".tran {FUNCTION_STEP:g}n {stop:g}n uic", ""]
     lines += [".control", "set num_threads=1", "run", "let half = v(vdd)[0]/2", "let wrong = 0",
               "let silent = 0", "let fewest = 1000"]
     lines += read_checks(checks)
     for start, end in windows:
         for col in range(BITS):
-            lines += edge_count(f"xdut.xc{col}.s", start, end, 3)
+            lines += edge_count(f"xdut.xc{col}.s", start, end, SENSOR_EDGES)
     lines += ["let failures = wrong + silent", 'echo "wrong_bits = $&wrong"',
               'echo "silent_columns = $&silent"', 'echo "fewest_sensor_edges = $&fewest"',
               'echo "failures = $&failures"', ".endc", ".end"]
