@@ -54,11 +54,17 @@ Loop slower once drawn
 Active power on the extracted column
    The power bench, started from power-down with the words preloaded, gave 1.31 mW at tt on the extracted column against the 0.5 mW limit. The mean current of each of the last eight cycles was flat, so the keepers filling the monitor capacitors after wake-up were not the cause. A copy of the power bench that fed each block of the 16 extracted columns from a source of its own (a one-off diagnostic run, not kept) showed the array precharge at 261 uA, which restores the bitlines, the level sensors at 199 uA, the sense amplifiers at 99 uA, the divider at 56 uA and the array, control and decoder at 117 uA. Every read held the word line for the whole high phase and so discharged a bitline fully, and each slow bitline swing drove the level sensor's Schmitt triggers through their crowbar region and clocked the first divider stage. A latch now holds SAE until CLK falls and ends a read's word line when SAE fires, which leaves a read split of about 0.36 V (1.02 mW). A footer on each Schmitt trigger and a pull-up on its trip node, both driven by the column's test-mode enable, keep the level sensor still outside test mode (0.787 mW). The rest is in the write bitlines, about 180 fF each once drawn (estimated from that run's precharge current), of which the sensor gates and the refill and switch drains are about half, in the sense amplifiers and in the clock. With the word-line pulse at the fall of CLK removed (below) and the bench's window cut to two writes and two reads, the figure is 0.714 mW, and active_power stays in signoff/pending.
 
+Monitor devices on every bitline
+   With the sensors, refill, capacitor switches and capacitors on the bitlines themselves, one bitline measured 69.5 fF on the schematic, 54 fF of it in the monitor's devices, and every write swung them rail to rail. Each bitline now reaches its monitor node (M or MB) through a switch that closes only in an enabled column in test mode, and a weak pMOS holds the monitor node at VDDP while the switch is open. A bitline now measures 18.0 fF on the schematic at tt (``make bitline-cap``), and the power bench on the extracted column of the earlier, longer drawing fell from 0.708 to 0.585 mW at tt with bypass off.
+
 Control and always-on
 ---------------------
 
 Word line pulsing as CLK falls
    The read waveform drawn for the datasheet showed the addressed word line rising to VDDP for about half a nanosecond after every read, as CLK fell and the precharge turned on. The latch that holds SAE and keeps WLEN off was cleared by CLK itself, one gate after the falling edge, while the replica flop that also gates WLEN is cleared through three more gates, so WLEN rose for the difference. No bench looked for a word line after CLK fell; function and read still passed. The latch is now cleared by the replica (``repd``), so it lets go only once WLEN is already held off. The read bench now prints the word line's peak after CLK falls (``wl_after_fall_v``): 1.77 V at tt with the latch cleared by CLK, 0.2 mV with the fix.
+
+Replica word-line load
+   The replica word line carried a 130 fF MIM capacitor to match the array's word line, and charged it on every access. The smallest MIM (1 x 1 um, about 2 fF) still leaves a split of more than 200 mV at SAE at every corner (read bench, schematic: 275 to 365 mV at tt, 335 to 430 mV at ss_cold and 237 to 315 mV at ff_hot, against 251, 347 and 192 mV before), because the replica's own wiring and gate loads set most of its delay.
 
 Clock energy of the control
    The first control used 3.7 pJ a cycle, 1.09 pJ of it in the clock, because every flop had its own clock inverters. One shared two-phase clock and a latch-gated clock on the 16 data flops, which clock only when WE is high, brought it down. It is still above the 2 pJ budget, mostly from the column loads on PREB and SAE.
@@ -107,6 +113,9 @@ Word-line fall found after the wrong edge
 
 Wake-up run voided by expected misses
    The first sign-off run of the wake-up bench gave no figure. A Q bit that powers up at the value it will read never crosses mid-rail, so its ``meas ... LAST`` finds nothing and keeps -1 by design, and sign-off voids a run whose figure rests on a failed measure. The sixteen crossing measures are now listed in the bench's ``may_fail``, and the run gives 37.7 ns.
+
+Energy split stalled by a source in every column
+   ``make energy`` first fed each block of each of the 16 columns through its own 0 V source, 192 sources in the columns. The transient then stalled at 7.7 ns, as VDDP rose after EN, with "timestep too small" on the header gate, while the same deck with the column left whole ran at the power bench's speed. The column's block nodes are now global, one node a block for all 16 columns, and each is fed by one source in the macro.
 
 Column layout
 -------------
