@@ -55,7 +55,7 @@ BL and BLB halves apart in the level sensor
    A cell holding 0 is timed through BL and the first Schmitt trigger, one holding 1 through BLB and the second, and one LIMIT serves both. The sensor's NAND had full_a on the top nMOS of its stack and full_b on the bottom one, so an edge from BLB also had to move the node between the two devices. On the schematic at tt, with a cell on each side of one column and reltol 1e-5 (a one-off diagnostic copy of the sensitivity bench timing five periods a side), BLB ran 0.128 % slower than BL (9.746 against 9.733 ns) with drops for 50 mV of 6.29 and 6.30 %. The NAND pull-down is now two half-width stacks in opposite order (M6na to M6nd, 1.5/0.15 each, in place of two 3/0.15), so each input drives one top and one bottom device. The same run then gives 9.740 and 9.741 ns and a drop of 6.30 % on both sides. At ngspice's default reltol of 1e-3 one period scatters by up to 0.7 % from the next (ss_cold), which hides an offset of this size, so the sensitivity and monitor_macro benches run at 3e-4, where the scatter is under 0.05 %.
 
 BL and BLB halves apart once drawn
-   The extracted column of the first drawing runs 3.8 % slower through BLB at tt (13.54 against 13.03 ns, sensitivity bench on the extracted column, with the old NAND), with drops of 6.07 and 6.08 %, and monitor_macro on the extracted column gives a side_offset_pct of 3.68 % at tt against 0.15 % with the schematic column. The drawing loads the b side more than the a side: 3.3 fF more wire on BLB and 5.0 fF on MB, 1.5 fF more on trip_b, and more drain diffusion where the even-finger devices share their inner strips the other way on the b side (switch pMOS on BLB, refill and capacitor-switch devices on MB, trip pMOS on trip_b). trip_b also couples 2.1 fF to full_b, against the sensor's own edge, where trip_a couples 1.2 fF to S, with it. Moving the a side's loads and couplings to the b side's values in copies of the extracted netlist accounts for about half of the offset. The two halves must be drawn as exact mirrors, with the same terminal on the inner diffusion strips, and the side_offset row of the macro holds the result.
+   The extracted column of the first drawing runs 3.8 % slower through BLB at tt (13.54 against 13.03 ns, sensitivity bench on the extracted column, with the old NAND), with drops of 5.99 and 5.90 %, and monitor_macro on the extracted column gives a side_offset_pct of 3.68 % at tt against 0.15 % with the schematic column. The drawing loads the b side more than the a side: 3.3 fF more wire on BLB and 5.0 fF on MB, 1.5 fF more on trip_b, and more drain diffusion where the even-finger devices share their inner strips the other way on the b side (switch pMOS on BLB, refill and capacitor-switch devices on MB, trip pMOS on trip_b). trip_b also couples 2.1 fF to full_b, against the sensor's own edge, where trip_a couples 1.2 fF to S, with it. Moving the a side's loads and couplings to the b side's values in copies of the extracted netlist accounts for about half of the offset. The two halves must be drawn as exact mirrors, with the same terminal on the inner diffusion strips, and the side_offset row of the macro holds the result.
 
 Active power on the extracted column
    The power bench, started from power-down with the words preloaded, gave 1.31 mW at tt on the extracted column against the 0.5 mW limit. The mean current of each of the last eight cycles was flat, so the keepers filling the monitor capacitors after wake-up were not the cause. A copy of the power bench that fed each block of the 16 extracted columns from a source of its own (a one-off diagnostic run, not kept) showed the array precharge at 261 uA, which restores the bitlines, the level sensors at 199 uA, the sense amplifiers at 99 uA, the divider at 56 uA and the array, control and decoder at 117 uA. Every read held the word line for the whole high phase and so discharged a bitline fully, and each slow bitline swing drove the level sensor's Schmitt triggers through their crowbar region and clocked the first divider stage. A latch now holds SAE until CLK falls and ends a read's word line when SAE fires, which leaves a read split of about 0.36 V (1.02 mW). A footer on each Schmitt trigger and a pull-up on its trip node, both driven by the column's test-mode enable, keep the level sensor still outside test mode (0.787 mW). The rest is in the write bitlines, about 180 fF each once drawn (estimated from that run's precharge current), of which the sensor gates and the refill and switch drains are about half, in the sense amplifiers and in the clock. With the word-line pulse at the fall of CLK removed (below) and the bench's window cut to two writes and two reads, the figure is 0.714 mW, and active_power stays in signoff/pending.
