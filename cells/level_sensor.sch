@@ -9,6 +9,7 @@ T {pull-down stack sets the trip against the pMOS} 360 -60 0 0 0.2 0.2 {}
 T {feedback, hysteresis and regeneration} 960 -60 0 0 0.2 0.2 {}
 T {strong n, switches early on the slow trip node} 1260 -60 0 0 0.2 0.2 {}
 T {drives the one-shot and the first divider} 1260 240 0 0 0.2 0.2 {}
+T {two half stacks in opposite order, so BL and BLB see the same NAND input} 1800 240 0 0 0.2 0.2 {}
 T {footer, no crowbar on accesses} 2460 -60 0 0 0.2 0.2 {}
 T {trip nodes high while off} 2760 -60 0 0 0.2 0.2 {}
 C {iopin.sym} -1200 -960 0 0 {name=p1 lab=BL}
@@ -87,16 +88,26 @@ C {lab_pin.sym} 1520 270 2 0 {name=l53 lab=VDDP}
 C {lab_pin.sym} 1480 300 0 0 {name=l54 lab=full_b}
 C {lab_pin.sym} 1520 330 2 0 {name=l55 lab=S}
 C {lab_pin.sym} 1520 300 2 0 {name=l56 lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=M6na L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 270 2 0 {name=l57 lab=S}
-C {lab_pin.sym} 1780 300 0 0 {name=l58 lab=full_a}
-C {lab_pin.sym} 1820 330 2 0 {name=l59 lab=stack6}
-C {lab_pin.sym} 1820 300 2 0 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=M6nb L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 270 2 0 {name=l61 lab=stack6}
-C {lab_pin.sym} 2080 300 0 0 {name=l62 lab=full_b}
-C {lab_pin.sym} 2120 330 2 0 {name=l63 lab=VSS}
-C {lab_pin.sym} 2120 300 2 0 {name=l64 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=M6na L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 270 2 0 {name=lM6nad lab=S}
+C {lab_pin.sym} 1780 300 0 0 {name=lM6nag lab=full_a}
+C {lab_pin.sym} 1820 330 2 0 {name=lM6nas lab=stack_a}
+C {lab_pin.sym} 1820 300 2 0 {name=lM6nab lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=M6nb L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 270 2 0 {name=lM6nbd lab=stack_a}
+C {lab_pin.sym} 2080 300 0 0 {name=lM6nbg lab=full_b}
+C {lab_pin.sym} 2120 330 2 0 {name=lM6nbs lab=VSS}
+C {lab_pin.sym} 2120 300 2 0 {name=lM6nbb lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=M6nc L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 570 2 0 {name=lM6ncd lab=S}
+C {lab_pin.sym} 2380 600 0 0 {name=lM6ncg lab=full_b}
+C {lab_pin.sym} 2420 630 2 0 {name=lM6ncs lab=stack_b}
+C {lab_pin.sym} 2420 600 2 0 {name=lM6ncb lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 600 0 0 {name=M6nd L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 570 2 0 {name=lM6ndd lab=stack_b}
+C {lab_pin.sym} 2680 600 0 0 {name=lM6ndg lab=full_a}
+C {lab_pin.sym} 2720 630 2 0 {name=lM6nds lab=VSS}
+C {lab_pin.sym} 2720 600 2 0 {name=lM6ndb lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=Maf L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 -30 2 0 {name=lMafd lab=foot_a}
 C {lab_pin.sym} 2380 0 0 0 {name=lMafg lab=EN}

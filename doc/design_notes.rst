@@ -51,6 +51,12 @@ Columns locked through the header
 Loop slower once drawn
    The first column, about 580 um tall, oscillated at 12.8 ns at tt against 9.7 ns for the schematic, and at 14.6 ns against 10.8 ns at ss_cold. The column now stands 389 um tall with the monitor's cells next to each other below the bitline loads, which cut the sensor output from 50 to 27 fF and the refill gate from 51 to 15 fF, and still runs at 12.99 ns at tt against 9.79 ns for the schematic (sensitivity bench, extracted column and schematic). One-off runs of the extracted netlist with the wiring capacitance of chosen nets removed placed the cause. Without any wiring the loop runs at 9.45 ns, and with only the bitlines, m and mb wired at 9.92 ns. The rest comes from the level sensor, the one-shot and the refill driver together, whose inner nodes carry 4 to 15 fF of wiring each, about as much as their gates. The longer delay chain widens the refill pulse from 0.45 to 0.95 ns, which refills m to 1.81 V instead of 1.74 V, and the slower sensor holds its output high until the pulse ends. With only the delay chain unwired the one-shot fires twice and the period grows to 13.6 ns, so these cells must be made fast together. Reordering their rows to shorten the tracks changed these nets by under 1 fF, since most of their capacitance is in each terminal's straps and stubs. With their wiring scaled to 30 % in the same netlist the loop still runs at 11.35 ns, 16 % over the schematic, because on the schematic the sensor output falls only 0.05 ns after the timeout ends the pulse, and any later fall holds or repeats the pulse. A compact drawing of these cells with their inner nets on local interconnect is needed, and so are delay-chain and sensor sizes that keep that margin with the drawn loads. Neither is done yet, and at ss_cold the loop runs at 15.65 ns against 11.56 ns for the schematic.
 
+BL and BLB halves apart in the level sensor
+   A cell holding 0 is timed through BL and the first Schmitt trigger, one holding 1 through BLB and the second, and one LIMIT serves both. The sensor's NAND had full_a on the top nMOS of its stack and full_b on the bottom one, so an edge from BLB also had to move the node between the two devices. On the schematic at tt, with a cell on each side of one column and reltol 1e-5 (a one-off diagnostic copy of the sensitivity bench timing five periods a side), BLB ran 0.128 % slower than BL (9.746 against 9.733 ns) with drops for 50 mV of 6.29 and 6.30 %. The NAND pull-down is now two half-width stacks in opposite order (M6na to M6nd, 1.5/0.15 each, in place of two 3/0.15), so each input drives one top and one bottom device. The same run then gives 9.740 and 9.741 ns and a drop of 6.30 % on both sides. At the benches' default reltol of 1e-3 one period scatters by about 0.4 % from the next, so an offset of a few tenths of a percent is below what a bench that times one or two periods resolves.
+
+BL and BLB halves apart once drawn
+   The extracted column of the first drawing runs 3.8 % slower through BLB at tt (13.54 against 13.03 ns, sensitivity bench on the extracted column, with the old NAND), with drops of 6.07 and 6.08 %. The drawing loads the b side more than the a side: 3.3 fF more wire on BLB and 5.0 fF on MB, 1.5 fF more on trip_b, and more drain diffusion where the even-finger devices share their inner strips the other way on the b side (switch pMOS on BLB, refill and capacitor-switch devices on MB, trip pMOS on trip_b). trip_b also couples 2.1 fF to full_b, against the sensor's own edge, where trip_a couples 1.2 fF to S, with it. Moving the a side's loads and couplings to the b side's values in copies of the extracted netlist accounts for about half of the offset. The two halves must be drawn as exact mirrors, with the same terminal on the inner diffusion strips, and the side_offset row of the macro holds the result.
+
 Active power on the extracted column
    The power bench, started from power-down with the words preloaded, gave 1.31 mW at tt on the extracted column against the 0.5 mW limit. The mean current of each of the last eight cycles was flat, so the keepers filling the monitor capacitors after wake-up were not the cause. A copy of the power bench that fed each block of the 16 extracted columns from a source of its own (a one-off diagnostic run, not kept) showed the array precharge at 261 uA, which restores the bitlines, the level sensors at 199 uA, the sense amplifiers at 99 uA, the divider at 56 uA and the array, control and decoder at 117 uA. Every read held the word line for the whole high phase and so discharged a bitline fully, and each slow bitline swing drove the level sensor's Schmitt triggers through their crowbar region and clocked the first divider stage. A latch now holds SAE until CLK falls and ends a read's word line when SAE fires, which leaves a read split of about 0.36 V (1.02 mW). A footer on each Schmitt trigger and a pull-up on its trip node, both driven by the column's test-mode enable, keep the level sensor still outside test mode (0.787 mW). The rest is in the write bitlines, about 180 fF each once drawn (estimated from that run's precharge current), of which the sensor gates and the refill and switch drains are about half, in the sense amplifiers and in the clock. With the word-line pulse at the fall of CLK removed (below) and the bench's window cut to two writes and two reads, the figure is 0.714 mW, and active_power stays in signoff/pending.
 

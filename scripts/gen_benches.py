@@ -381,52 +381,84 @@ def power_bench(cells):
     return lines
 
 
-MONITOR_WORD = 3
+MONITOR_WORDS = (3, 2)
 MONITOR_COLUMN = 5
+MONITOR_WINDOWS = ((1, 5), (6, 9))
 
 
 def monitor_macro_bench(cells):
-    """One enabled column in test mode through the real header, entered on the first CLK edge after READY
-    with the monitor capacitors at 0 V, as drawn and then with the conducting access device 50 mV higher."""
+    """One enabled column in test mode through the real header, first on a word that the macro enters on
+    the first CLK edge after READY with the monitor capacitors at 0 V, then, after one precharge cycle, on a
+    neighbouring word whose cell in that column holds the other value, so one window discharges BL and the
+    other BLB. Each cell is timed as drawn and then with its conducting access device 50 mV higher."""
     words = [pattern(word) for word in range(WORDS)]
-    value = (words[MONITOR_WORD] >> MONITOR_COLUMN) & 1
+    values = [(words[word] >> MONITOR_COLUMN) & 1 for word in MONITOR_WORDS]
+    if sorted(values) != [0, 1]:
+        raise ValueError("the monitored words must hold both values in the monitored column")
     # a stored 0 discharges BL through the access device on the Q side
-    access = "xm1" if value == 0 else "xm2"
-    device = f"@m.xdut.xc{MONITOR_COLUMN}.xr{MONITOR_WORD}.{access}.msky130_fd_pr__nfet_01v8[delvto]"
+    sides = ["bl" if value == 0 else "blb" for value in values]
+    devices = [f"@m.xdut.xc{MONITOR_COLUMN}.xr{word}.{'xm1' if value == 0 else 'xm2'}.msky130_fd_pr__nfet_01v8[delvto]"
+               for word, value in zip(MONITOR_WORDS, values)]
     sensor = f"xdut.xc{MONITOR_COLUMN}.s"
+    mask = 1 << MONITOR_COLUMN
+
     stim = Stimulus()
-    wake(stim, 7)
-    stim.cycle(1, address=MONITOR_WORD, write=0, test=1, mcap=1, data=1 << MONITOR_COLUMN)
-    stim.cycle(5, test=0, mcap=0)
-    stim.cycle(6, address=MONITOR_WORD, write=0)
-    checks = [(rise(6), words[MONITOR_WORD])]
-    stop = rise(7)
-    lines = header("colwear monitor in the macro: one enabled column, drawn and with a 50 mV access shift", cells)
+    wake(stim, 12)
+    for word, (enter, leave) in zip(MONITOR_WORDS, MONITOR_WINDOWS):
+        stim.cycle(enter, address=word, write=0, test=1, mcap=1, data=mask)
+        stim.cycle(leave, test=0, mcap=0)
+    last = MONITOR_WINDOWS[-1][1]
+    checks = []
+    for index, word in enumerate(MONITOR_WORDS):
+        stim.cycle(last + 1 + index, address=word, write=0)
+        checks.append((rise(last + 1 + index), words[word]))
+    stop = rise(last + 1 + len(MONITOR_WORDS))
+
+    lines = header("colwear monitor in the macro: one enabled column, a cell on each side, drawn and with a 50 mV "
+                   "access shift", cells)
+    lines += ["* at the default reltol one period scatters by up to 0.7 %, more than the side offset that is read here",
+              ".options reltol=3e-4", ""]
     lines += stim.sources()
     lines += ["", "* powered down with data held"] + cell_states(words) + powered_down()
     lines += ["", f".save v(vdd) v(xdut.vddp) i(vvdd) v({sensor}) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
               f".tran 0.2n {stop:g}n uic", ""]
-    lines += [".control", "set num_threads=1", "let wrong = 0"]
+    lines += [".control", "set num_threads=1", "let wrong = 0", "let droop_mv = 0"]
     for run, shift in (("drawn", 0), ("shifted", 0.05)):
         if shift:
-            lines += [f"alter {device} = $old + {shift}"]
-        # the shifted run stops once its periods are in, the word was read back in the first
-        lines += [f"tran 0.2n {rise(5):g}n uic" if shift else "run", "let half = v(vdd)[0]/2"]
+            lines += [f"alter {device} = ${side}_old + {shift}" for side, device in zip(sides, devices)]
+        # the shifted run stops once its periods are in, the words were read back in the first
+        lines += ["", f"* {run}", "run" if not shift else f"tran 0.2n {rise(last):g}n uic",
+                  "let half = v(vdd)[0]/2"]
         if not shift:
-            lines += [f"let old = {device}", 'set old = "$&old"']
-        lines += [f"meas tran ta when v({sensor})=half rise=2", f"meas tran tb when v({sensor})=half rise=3",
-                  "let period = tb - ta", f"let period_ns = period*1e9", f'echo "{run}_period_ns = $&period_ns"',
-                  "meas tran vddp_high max v(xdut.vddp) from=ta to=tb",
-                  "meas tran vddp_low min v(xdut.vddp) from=ta to=tb",
-                  "meas tran idd_high max i(vvdd) from=ta to=tb",
-                  "meas tran idd_low min i(vvdd) from=ta to=tb"]
+            for side, device in zip(sides, devices):
+                lines += [f"let {side}_old = {device}", f'set {side}_old = "$&{side}_old"']
+        for side, (enter, _) in zip(sides, MONITOR_WINDOWS):
+            start = f" from={rise(enter):g}n" if enter > 1 else ""
+            lines += [f"meas tran ta when v({sensor})=half rise=2{start}",
+                      f"meas tran tb when v({sensor})=half rise=3{start}",
+                      f"let {side}_period = tb - ta",
+                      f"let period_ns = {side}_period*1e9",
+                      f'echo "{run}_period_{side}_ns = $&period_ns"']
+            if not shift:
+                lines += ["meas tran vddp_high max v(xdut.vddp) from=ta to=tb",
+                          "meas tran vddp_low min v(xdut.vddp) from=ta to=tb",
+                          "meas tran idd_high max i(vvdd) from=ta to=tb",
+                          "meas tran idd_low min i(vvdd) from=ta to=tb",
+                          "let window_mv = (vddp_high - vddp_low)*1000",
+                          "let droop_mv = (window_mv gt droop_mv) ? window_mv : droop_mv",
+                          f"let {side}_ohms = (vddp_high - vddp_low)/(idd_high - idd_low)"]
         if not shift:
             lines += read_checks(checks)
-            lines += ['set period0 = "$&period"', "let droop_mv = (vddp_high - vddp_low)*1000",
-                      "let supply_ohms = (vddp_high - vddp_low)/(idd_high - idd_low)",
+            lines += ['set bl_period0 = "$&bl_period"', 'set blb_period0 = "$&blb_period"',
+                      "let supply_ohms = (bl_ohms + blb_ohms)/2",
                       'echo "vddp_droop_mv = $&droop_mv"', 'echo "supply_ohms = $&supply_ohms"']
-    lines += ["let drop_pct = 100*(1 - $period0/period)", "if wrong > 0", "  let drop_pct = -100", "end",
-              'echo "wrong_bits = $&wrong"', 'echo "drop_pct = $&drop_pct"', ".endc", ".end"]
+    lines += ["", "let drop_bl_pct = 100*(1 - $bl_period0/bl_period)",
+              "let drop_blb_pct = 100*(1 - $blb_period0/blb_period)",
+              "let drop_pct = (drop_bl_pct lt drop_blb_pct) ? drop_bl_pct : drop_blb_pct",
+              "let side_offset_pct = 200*abs($bl_period0 - $blb_period0)/($bl_period0 + $blb_period0)",
+              "if wrong > 0", "  let drop_pct = -100", "  let side_offset_pct = 100", "end",
+              'echo "wrong_bits = $&wrong"', 'echo "drop_bl_pct = $&drop_bl_pct"', 'echo "drop_blb_pct = $&drop_blb_pct"',
+              'echo "drop_pct = $&drop_pct"', 'echo "side_offset_pct = $&side_offset_pct"', ".endc", ".end"]
     return lines
 
 

@@ -59,3 +59,30 @@ def test_inputs_change_on_the_falling_edge_before_their_access():
     stim.cycle(3, address=5)
     times = [time for time, _ in stim.events["A0"][1:]]
     assert times == [gen_benches.rise(3) - gen_benches.PERIOD / 2]
+
+
+def test_monitor_macro_shifts_the_conducting_device_of_each_side():
+    lines = gen_benches.monitor_macro_bench(CELLS)
+    shifted = {}
+    for line in lines:
+        match = re.match(r"alter @m\.xdut\.xc(\d+)\.xr(\d+)\.(xm[12])\.\S+ = \$(\w+)_old \+ 0\.05$", line)
+        if match:
+            assert int(match.group(1)) == gen_benches.MONITOR_COLUMN
+            shifted[int(match.group(2))] = (match.group(3), match.group(4))
+    assert sorted(shifted) == sorted(gen_benches.MONITOR_WORDS)
+    for word, (device, side) in shifted.items():
+        value = (gen_benches.pattern(word) >> gen_benches.MONITOR_COLUMN) & 1
+        assert (device, side) == (("xm1", "bl") if value == 0 else ("xm2", "blb"))
+
+
+def test_monitor_macro_windows_are_apart_and_each_is_timed():
+    lines = gen_benches.monitor_macro_bench(CELLS)
+    times, levels = pwl_points(lines, "tm")
+    highs = [time for time, level, previous in zip(times[1:], levels[1:], levels) if level == 1 and previous == 0]
+    lows = [time for time, level, previous in zip(times[1:], levels[1:], levels) if level == 0 and previous == 1]
+    assert len(highs) == len(lows) == 2
+    # one whole precharge cycle between the windows
+    assert highs[1] - lows[0] >= gen_benches.PERIOD
+    second = gen_benches.rise(gen_benches.MONITOR_WINDOWS[1][0])
+    assert sum(f"rise=2 from={second:g}n" in line for line in lines) == 2
+    assert "echo \"side_offset_pct = $&side_offset_pct\"" in lines
