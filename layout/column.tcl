@@ -421,7 +421,7 @@ set ls(feedback) {0.42 0.5 1}
 set ls(full_p) {0.42 0.15 1}
 set ls(full_n) {1 0.15 1}
 set ls(nand_p) {3 0.15 1}
-set ls(nand_n) {3 0.15 1}
+set ls(nand_n) {1.5 0.15 1}
 set ls(foot) {2 0.15 1}
 set ls(hold) {0.42 0.15 1}
 
@@ -431,8 +431,8 @@ proc level_sensor {p bl blb s en} {
     pair pfetlvt {*}$ls(trip_p) [list $p.trip_a $bl VDDP] [list $p.trip_b $blb VDDP]
     pair pfet {*}$ls(full_p) [list $p.full_a $p.trip_a VDDP] [list $p.full_b $p.trip_b VDDP]
     pair pfet {*}$ls(nand_p) [list $s $p.full_a VDDP] [list $s $p.full_b VDDP]
-    dev nfet {*}$ls(nand_n) [list $s $p.full_a $p.stack]
-    dev nfet {*}$ls(nand_n) [list $p.stack $p.full_b VSS]
+    pair nfet {*}$ls(nand_n) [list $s $p.full_a $p.stack_a] [list $s $p.full_b $p.stack_b]
+    pair nfet {*}$ls(nand_n) [list $p.stack_a $p.full_b VSS] [list $p.stack_b $p.full_a VSS]
     pair nfet {*}$ls(full_n) [list $p.full_a $p.trip_a VSS] [list $p.full_b $p.trip_b VSS]
     pair nfet {*}$ls(trip_n) [list $p.trip_a $bl $p.lower_a] [list $p.trip_b $blb $p.lower_b]
     pair nfet {*}$ls(feedback) [list VDDP $p.trip_a $p.lower_a] [list VDDP $p.trip_b $p.lower_b]
