@@ -51,6 +51,9 @@ Columns locked through the header
 Loop slower once drawn
    The first column, about 580 um tall, oscillated at 12.8 ns at tt against 9.7 ns for the schematic, and at 14.6 ns against 10.8 ns at ss_cold. The column now stands 389 um tall with the monitor's cells next to each other below the bitline loads, which cut the sensor output from 50 to 27 fF and the refill gate from 51 to 15 fF, and still runs at 12.99 ns at tt against 9.79 ns for the schematic (sensitivity bench, extracted column and schematic). One-off runs of the extracted netlist with the wiring capacitance of chosen nets removed placed the cause. Without any wiring the loop runs at 9.45 ns, and with only the bitlines, m and mb wired at 9.92 ns. The rest comes from the level sensor, the one-shot and the refill driver together, whose inner nodes carry 4 to 15 fF of wiring each, about as much as their gates. The longer delay chain widens the refill pulse from 0.45 to 0.95 ns, which refills m to 1.81 V instead of 1.74 V, and the slower sensor holds its output high until the pulse ends. With only the delay chain unwired the one-shot fires twice and the period grows to 13.6 ns, so these cells must be made fast together. Reordering their rows to shorten the tracks changed these nets by under 1 fF, since most of their capacitance is in each terminal's straps and stubs. With their wiring scaled to 30 % in the same netlist the loop still runs at 11.35 ns, 16 % over the schematic, because on the schematic the sensor output falls only 0.05 ns after the timeout ends the pulse, and any later fall holds or repeats the pulse. A compact drawing of these cells with their inner nets on local interconnect is needed, and so are delay-chain and sensor sizes that keep that margin with the drawn loads. Neither is done yet, and at ss_cold the loop runs at 15.65 ns against 11.56 ns for the schematic.
 
+Loop gap not closed by sizes
+   With the balanced NAND drawn, the sensitivity bench at tt gives 13.13 ns on the extracted column (BLB side, 13.05 ns on BL) against 9.77 ns on the schematic. One-off 60 ns runs of copies of that deck, timing the BL side, with chosen devices of the extracted netlist rescaled in place and the schematic netlisted with the same sizes, showed why sizes alone do not close the gap. The period follows the refill pulse steeply, because the pulse ends while m is still rising. On the schematic, a pulse 30 ps shorter (0.445 against 0.475 ns) lowers m's peak from 1.747 to 1.737 V and the period from 9.99 to 9.71 ns. Doubling the delay chain's devices shortens the drawn pulse from 0.99 to 0.70 ns and the extracted period from 13.04 to 12.30 ns, still 23 % above the unchanged schematic's 9.99 ns in the same runs. A faster sensor output inverter and NAND (pMOS three times, nMOS twice as wide) move the drawn sensor's fall from 1.04 to 0.82 ns after its rise and leave the period at 13.04 ns, since the timeout still ends the pulse. With a pulse long enough for m to settle near VDDP on both (delay chain doubled, M13n 0.84/3), the schematic runs at 12.04 ns with a 0.92 ns pulse and the extracted column at 13.86 ns with a 1.65 ns pulse, still 15 % apart, and every period grows by 2 ns, more than the ss_cold limit allows. What remains is the drawn delay chain's 0.7 ns of extra pulse and the wiring on m and the bitline, which slows the discharge by 4.5 %. The delay chain, PULSEB and the sensor's inner nodes must be drawn with local wiring so that the drawn pulse stays within about 0.15 ns of the schematic's, and no size change was kept.
+
 BL and BLB halves apart in the level sensor
    A cell holding 0 is timed through BL and the first Schmitt trigger, one holding 1 through BLB and the second, and one LIMIT serves both. The sensor's NAND had full_a on the top nMOS of its stack and full_b on the bottom one, so an edge from BLB also had to move the node between the two devices. On the schematic at tt, with a cell on each side of one column and reltol 1e-5 (a one-off diagnostic copy of the sensitivity bench timing five periods a side), BLB ran 0.128 % slower than BL (9.746 against 9.733 ns) with drops for 50 mV of 6.29 and 6.30 %. The NAND pull-down is now two half-width stacks in opposite order (M6na to M6nd, 1.5/0.15 each, in place of two 3/0.15), so each input drives one top and one bottom device. The same run then gives 9.740 and 9.741 ns and a drop of 6.30 % on both sides. At the benches' default reltol of 1e-3 one period scatters by about 0.4 % from the next, so an offset of a few tenths of a percent is below what a bench that times one or two periods resolves.
 
@@ -131,6 +134,9 @@ Long bitlines
 
 Sense amplifier resolving against the split
    In the 389 um column a read of 0 failed at tt and ss_cold although the bitlines were 280 mV apart at SAE. The SAE track ran beside the track of SA and not beside that of SAB, and the 2.8 fF between them lifted SA as SAE rose, so the latch resolved the wrong way. The read passed once that one capacitor was taken out of the extracted netlist. The nets of a mirrored row of the bitlines, sense amplifier, level sensor and monitor capacitors now take mirrored tracks, which puts SA and SAB each between a supply track and a mirrored neighbour. The read then gives 1.98 ns at tt and 3.02 ns at ss_cold (read bench, extracted column).
+
+SAE beside SA again after the NAND redraw
+   Drawing the level sensor's NAND as two stacks changed the track ends low in the column, and the tracks above were given out anew. SAE landed on track 5 beside SA (track 6) and Q on track 10 beside SAB, and the read took 5.84 ns at ss_cold and 2.26 ns at tt (``signoff run signoff/column.toml``, read bench, extracted column) against 3.02 and 1.98 ns before. A router rule that keeps nets without a mirror off the tracks beside SA and SAB ran out of tracks for Q, so the rule needs the sense amplifier's tracks to be reserved before the rest are given out. This is open.
 
 Metal 3 stubs below the minimum area
    A net whose terminals all lay in one row got a track of 0.67 um, under the 0.24 um2 of m3.6. Every track is now at least 0.75 um long.
