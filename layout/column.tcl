@@ -810,6 +810,12 @@ proc place_and_route {} {
         lset track_end [expr {$middle - 1}] 1e9
         lset track_end $middle 1e9
         set track_of [dict create VSS [expr {$middle - 1}] VDDP $middle]
+
+        # sense nodes between a supply and a bitline, given out before the rest
+        # A switching net beside SA or SAB alone lifts that node as SAE rises and slows or
+        # tips the latch, so the tracks beside them are held for the quiet bitlines.
+        set fixed [dict create xsa.sa [expr {$middle - 2}] xsa.sab [expr {$middle + 1}] \
+            bl [expr {$middle - 3}] blb [expr {$middle + 2}]]
         set partner [dict create]
         foreach items $drawn {
             if {[llength $items] != 2} continue
@@ -863,18 +869,29 @@ proc place_and_route {} {
             # once tipped the sense amplifier the wrong way.
             set best -1
             set mirror -1
+            set held {}
+            dict for {other i} $fixed {
+                if {$other eq $net} continue
+                lassign [dict get $spans $other] olo ohi
+                if {$lo < $ohi + 0.3 && $hi + 0.3 > $olo} { lappend held $i }
+            }
             if {[dict exists $partner $net] && [dict exists $track_of [dict get $partner $net]]} {
                 set i [expr {$tracks - 1 - [dict get $track_of [dict get $partner $net]]}]
-                if {[lindex $track_end $i] + 0.3 <= $lo} { set mirror $i }
+                if {[lindex $track_end $i] + 0.3 <= $lo && $i ni $held} { set mirror $i }
             }
             for {set i 0} {$i < $tracks} {incr i} {
                 if {$s eq "L" && $i >= $middle} continue
                 if {$s eq "R" && $i < $middle} continue
+                if {$i in $held} continue
                 set end [lindex $track_end $i]
                 if {$end + 0.3 > $lo} continue
                 if {$best < 0 || $end > [lindex $track_end $best]} { set best $i }
             }
             if {$mirror >= 0} { set best $mirror }
+            if {[dict exists $fixed $net]} {
+                set best [dict get $fixed $net]
+                if {[lindex $track_end $best] + 0.3 > $lo} { set best -1 }
+            }
             if {$best < 0} {
                 dict for {other i} $track_of { set owner($i) $other }
                 for {set i 0} {$i < $tracks} {incr i} {
