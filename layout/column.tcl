@@ -466,12 +466,6 @@ proc one_shot {p s tmen pulseb} {
     pair nfet {*}$os(pull_n) [list $p.middle $s $p.lower] [list $pulseb $tmen $p.lower]
     dev nfet {*}$os(pull_n) [list $p.middle $p.ready VSS]
     dev nfet {*}$os(armed_n) [list $p.lower $p.armed VSS]
-    pair nfet {*}$os(delay_n) [list $p.delay1 $pulseb VSS] [list $p.delay2 $p.delay1 VSS]
-    dev nfet {*}$os(slow_n) [list $p.done $p.delay2 VSS]
-    dev nfet {*}$os(ready_n) [list $p.ready $p.done VSS]
-    dev pfet {*}$os(ready_p) [list $p.ready $p.done VDDP]
-    pair pfet {*}$os(delay_p) [list $p.delay1 $pulseb VDDP] [list $p.delay2 $p.delay1 VDDP]
-    dev pfet {*}$os(delay_p) [list $p.done $p.delay2 VDDP]
     pair pfet {*}$os(pull_p) [list $p.upper $s VDDP] [list $p.upper $p.ready VDDP]
     dev pfet {*}$os(pull_p) [list $pulseb $p.armed $p.upper]
     dev pfet {*}$os(hold_p) [list $pulseb $tmen VDDP]
@@ -479,6 +473,122 @@ proc one_shot {p s tmen pulseb} {
     pair pfet {*}$os(request_p) [list $p.stack2b $p.idle $p.stack2] [list $p.armed $p.request $p.stack3]
     dev pfet {*}$os(request_p) [list $p.request $p.armed $p.stack2b]
     dev pfet {*}$os(idle_p) [list $p.idle $tmen VDDP]
+}
+
+# one-shot delay chain as one strip of inverters with shared gates
+# The chain sets the refill pulse, and on tracks its inner nets carried more wiring than
+# gate, so each stage has its nMOS below its pMOS on one poly gate, and the stages join in
+# local interconnect. Only PULSEB, done and ready leave the strip.
+proc delay_chain {p pulseb} {
+    global rows group os
+    lappend rows [dict create kind chain group $group well n outputs [list $p.done $p.ready] stages [list \
+        [list $pulseb $p.delay1 $os(delay_n) $os(delay_p)] \
+        [list $p.delay1 $p.delay2 $os(delay_n) $os(delay_p)] \
+        [list $p.delay2 $p.done $os(slow_n) $os(delay_p)] \
+        [list $p.done $p.ready $os(ready_n) $os(ready_p)]]]
+}
+
+# strip from its substrate tap at y0: nMOS tops at top_n, gate contacts at contact_y,
+# pMOS bottoms at bottom_p, well tap at tap
+proc chain_geom {stages y0} {
+    global axis
+    set height_n 0
+    set height_p 0
+    set width -0.3
+    foreach stage $stages {
+        lassign $stage in out n p
+        set height_n [expr {max($height_n, [lindex $n 0])}]
+        set height_p [expr {max($height_p, [lindex $p 0])}]
+        set width [expr {$width + max([lindex $n 1], [lindex $p 1]) + 0.88}]
+    }
+    set top_n [expr {$y0 + 0.8 + $height_n}]
+    set bottom_p [expr {$top_n + 0.95}]
+    set top_p [expr {$bottom_p + $height_p}]
+    set x [expr {round(($axis - $width / 2.0) * 200) / 200.0}]
+    set gates {}
+    foreach stage $stages {
+        lassign $stage in out n p
+        set l [expr {max([lindex $n 1], [lindex $p 1])}]
+        lappend gates [expr {$x + 0.29 + $l / 2.0}]
+        set x [expr {$x + $l + 0.88}]
+    }
+    return [dict create top_n $top_n contact_y [expr {$top_n + 0.45}] bottom_p $bottom_p \
+        top_p $top_p tap [expr {$top_p + 0.35}] gates $gates]
+}
+
+# nets that leave the strip, as {net x y}
+proc chain_pins {stages outputs y0} {
+    set g [chain_geom $stages $y0]
+    set first [lindex $stages 0]
+    set gate [lindex [dict get $g gates] 0]
+    set pins [list [list [lindex $first 0] [expr {$gate - [lindex $first 3 1] / 2.0 - 0.145}] [dict get $g contact_y]]]
+    set k 0
+    foreach stage $stages gate [dict get $g gates] {
+        if {[lindex $stage 1] ni $outputs} continue
+        set x [expr {$gate + [lindex $stage 3 1] / 2.0 + 0.145}]
+        lappend pins [list [lindex $stage 1] $x [expr {[dict get $g bottom_p] + 0.42 + 0.58 * $k}]]
+        incr k
+    }
+    return $pins
+}
+
+proc chain_draw {stages outputs y0} {
+    set g [chain_geom $stages $y0]
+    set top_n [dict get $g top_n]
+    set bottom_p [dict get $g bottom_p]
+    set yc [dict get $g contact_y]
+    set tap [dict get $g tap]
+    set previous ""
+    set k 0
+    foreach stage $stages gate [dict get $g gates] {
+        lassign $stage in out n p
+        lassign $n wn ln
+        lassign $p wp lp
+        set low_n [expr {$top_n - $wn}]
+        set top_p [expr {$bottom_p + $wp}]
+        rect ndiff [expr {$gate - $ln / 2.0 - 0.29}] $low_n [expr {$gate + $ln / 2.0 + 0.29}] $top_n
+        rect pdiff [expr {$gate - $lp / 2.0 - 0.29}] $bottom_p [expr {$gate + $lp / 2.0 + 0.29}] $top_p
+
+        # a long nMOS gate stays wide up to the contact
+        rect poly [expr {$gate - $ln / 2.0}] [expr {$low_n - 0.13}] [expr {$gate + $ln / 2.0}] \
+            [expr {$ln > $lp ? $yc + 0.165 : $top_n + 0.13}]
+        rect poly [expr {$gate - $lp / 2.0}] $top_n [expr {$gate + $lp / 2.0}] [expr {$top_p + 0.13}]
+        set xs [expr {$gate - $lp / 2.0 - 0.145}]
+        rect poly [expr {$xs - 0.165}] [expr {$yc - 0.165}] $gate [expr {$yc + 0.165}]
+        rect pc [expr {$xs - 0.085}] [expr {$yc - 0.085}] [expr {$xs + 0.085}] [expr {$yc + 0.085}]
+        rect locali [expr {$xs - 0.165}] [expr {$yc - 0.125}] [expr {$xs + 0.165}] [expr {$yc + 0.125}]
+
+        foreach {contact lo hi l} [list ndiffc $low_n $top_n $ln pdiffc $bottom_p $top_p $lp] {
+            foreach side {-1 1} {
+                set xc [expr {$gate + $side * ($l / 2.0 + 0.145)}]
+                rect $contact [expr {$xc - 0.085}] [expr {$lo + 0.06}] [expr {$xc + 0.085}] [expr {$hi - 0.06}]
+                rect locali [expr {$xc - 0.085}] [expr {$lo - 0.02}] [expr {$xc + 0.085}] [expr {$hi + 0.02}]
+            }
+        }
+
+        # sources to the rails, drains to the gate contact row
+        set source_n [expr {$gate - $ln / 2.0 - 0.145}]
+        set drain_n [expr {$gate + $ln / 2.0 + 0.145}]
+        set drain_p [expr {$gate + $lp / 2.0 + 0.145}]
+        rect locali [expr {$source_n - 0.085}] [expr {$y0 + 0.165}] [expr {$source_n + 0.085}] $low_n
+        rect locali [expr {$xs - 0.085}] $top_p [expr {$xs + 0.085}] [expr {$tap + 0.335}]
+        rect locali [expr {$drain_n - 0.085}] $top_n [expr {$drain_n + 0.085}] [expr {$yc + 0.125}]
+        rect locali [expr {$drain_p - 0.085}] [expr {$yc - 0.125}] [expr {$drain_p + 0.085}] $bottom_p
+        if {$previous ne ""} {
+            rect locali $previous [expr {$yc - 0.125}] [expr {$xs + 0.165}] [expr {$yc + 0.125}]
+        }
+        set previous [expr {min($drain_n, $drain_p) - 0.085}]
+        if {[incr k] == [llength $stages]} {
+            rect locali $previous [expr {$yc - 0.125}] [expr {max($drain_n, $drain_p) + 0.085}] [expr {$yc + 0.125}]
+        }
+    }
+
+    foreach pin [chain_pins $stages $outputs $y0] {
+        lassign $pin net x y
+        rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        via1 $x $y
+        stub $net $y [expr {$x - 0.16}] [expr {$x + 0.16}]
+    }
 }
 
 # toggle flip-flop, master side left and slave side right
@@ -522,6 +632,7 @@ set groups {
     {{monitor_caps xmc}}
     {{refill_load xrf m mb}}
     {{refill_driver xrf pulseb}}
+    {{delay_chain xos pulseb}}
     {{one_shot xos s ten pulseb}}
     {{level_sensor xls m mb s ten}}
     {{tff xd0 s ten m0}}
@@ -713,6 +824,25 @@ proc place_and_route {} {
         set reach 0.0
 
         foreach row [lreverse $rows] {
+            # a strip brings its own taps and ends in the n-well
+            if {[dict get $row kind] eq "chain"} {
+                if {$well eq "p"} {
+                    close_run
+                    set y [expr {$y + 0.6}]
+                }
+                set well n
+                tap_row
+                set g [chain_geom [dict get $row stages] $tap_y]
+                dict set row y0 $tap_y
+                lappend placed $row
+                set tap_y [dict get $g tap]
+                lappend placed [dict create kind tap well p y0 $tap_y]
+                set well p
+                set run_start [dict get $g bottom_p]
+                set reach [dict get $g top_p]
+                set y [expr {$tap_y + 0.64}]
+                continue
+            }
             set rwell [dict get $row well]
             set widths [lmap spec [dict get $row devices] { finger_width $spec }]
             set fw [tcl::mathfunc::max {*}$widths]
@@ -753,6 +883,12 @@ proc place_and_route {} {
             if {[dict get $row kind] eq "tap"} {
                 set net [expr {[dict get $row well] eq "n" ? "VSS" : "VDDP"}]
                 lappend terminals [list $net [expr {$y0 + 0.25}]]
+                continue
+            }
+            if {[dict get $row kind] eq "chain"} {
+                foreach pin [chain_pins [dict get $row stages] [dict get $row outputs] $y0] {
+                    lappend terminals [list [lindex $pin 0] [lindex $pin 2]]
+                }
                 continue
             }
             set devices [dict get $row devices]
@@ -991,6 +1127,11 @@ foreach items $drawn {
         stub $g [dict get $m yg] [expr {$xgv - 0.16}] [expr {$xgv + 0.16}]
         set drain [dict get $m drain]
         stub $d [dict get $m yd] [expr {[lindex $drain 0] - 0.16}] [expr {[lindex $drain end] + 0.16}]
+    }
+}
+foreach row $placed {
+    if {[dict get $row kind] eq "chain"} {
+        chain_draw [dict get $row stages] [dict get $row outputs] [dict get $row y0]
     }
 }
 dict for {net span} $spans {
