@@ -107,8 +107,11 @@ build/layout/column.gds: layout/column.tcl
 build/cells/column_flat.spice: spice/column.spice $(NETLISTS)
 	cat $(addprefix build/cells/,$(addsuffix .spice,$(COLUMN_CELLS))) $< >$@
 
+# picture height in pixels, which keeps the file under about 100 KB
+HEIGHT ?= 800
+
 layout-png: build/layout/column.gds
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/column.gds doc/column_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/column.gds doc/column_layout.png --height $(HEIGHT)
 
 # model inputs, long records, plots and the sequencer's flow, outside CI
 ARRAYS ?= 100000

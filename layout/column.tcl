@@ -476,9 +476,9 @@ proc one_shot {p s tmen pulseb} {
 }
 
 # one-shot delay chain as one strip of inverters with shared gates
-# The chain sets the refill pulse, and on tracks its inner nets carried more wiring than
-# gate, so each stage has its nMOS below its pMOS on one poly gate, and the stages join in
-# local interconnect. Only PULSEB, done and ready leave the strip.
+# The chain sets the refill pulse, and on tracks its inner nets carry more wiring than gate.
+# Each stage has its nMOS below its pMOS on one poly gate and the stages join in local
+# interconnect, so only PULSEB, done and ready reach tracks.
 proc delay_chain {p pulseb} {
     global rows group os
     lappend rows [dict create kind chain group $group well n outputs [list $p.done $p.ready] stages [list \
@@ -488,8 +488,7 @@ proc delay_chain {p pulseb} {
         [list $p.done $p.ready $os(ready_n) $os(ready_p)]]]
 }
 
-# strip from its substrate tap at y0: nMOS tops at top_n, gate contacts at contact_y,
-# pMOS bottoms at bottom_p, well tap at tap
+# strip levels up from its substrate tap at y0
 proc chain_geom {stages y0} {
     global axis
     set height_n 0
