@@ -58,7 +58,7 @@ Delay chain drawn as a strip
    The one-shot's four delay stages (PULSEB to delay1, delay2, done and ready) now form one strip with its own taps, each stage an nMOS under its pMOS on one poly gate, joined in local interconnect. Only PULSEB, done and ready reach tracks. delay1 went from 6.0 to 0.7 fF of wiring and delay2 from 8.0 to 1.0 fF, done from 12.0 to 8.0 fF and PULSEB from 20.5 to 16.9 fF. The drawn pulse shortened from 0.99 to 0.68 ns, and the sensitivity bench on the extracted column gives 12.19 ns at tt (BLB side, 12.16 ns on BL), 14.80 ns at ss_cold and 9.38 ns at ff_hot, with drops of 6.07, 7.31 and 5.20 %, against 9.77 ns on the schematic at tt. The loop is still 25 % slower than the schematic.
 
 Loop gap left after the delay strip
-   One-off 60 ns runs of copies of that tt deck, timing the BL side with the wiring capacitance of chosen nets removed from the extracted netlist, show what a local drawing of the other monitor cells would buy. With the level sensor's trip and full nodes unwired the loop runs at 11.58 ns, and with done, ready and PULSEB unwired as well at 10.35 ns, 6 % over the schematic. With done and ready alone unwired it runs at 13.74 ns, and with done, ready and PULSEB at 13.50 ns, because the pulse (0.50 ns) then ends before the sensor output falls and the one-shot fires again. The 2.9 fF between m and trip_a, whose tracks are neighbours, is worth 0.17 ns (11.99 ns without it). The sensor's trip and full nodes must therefore be drawn locally, with m kept off the track beside trip, before or together with a shorter done, ready and PULSEB. A strip of the sensor for one side is wider than half the pitch, so it has to span the column, with the two sides one above the other as mirror images, within the 0.5 um of height left under the area goal. This is open.
+   One-off 60 ns runs of copies of that tt deck, timing the BL side with the wiring capacitance of chosen nets removed from the extracted netlist, show what a local drawing of the other monitor cells would buy. With the level sensor's trip and full nodes unwired the loop runs at 11.58 ns, and with done, ready and PULSEB unwired as well at 10.35 ns, 6 % over the schematic. With done and ready alone unwired it runs at 13.74 ns, and with done, ready and PULSEB at 13.50 ns, because the pulse (0.50 ns) then ends before the sensor output falls and the one-shot fires again. The 2.9 fF between m and trip_a, whose tracks are neighbours, is worth 0.17 ns (11.99 ns without it). Giving m and mb the outer tracks halved that coupling and took 5 fF off m, but the sensitivity bench still gave 12.19 ns, so that change was not kept. The sensor's trip and full nodes must therefore be drawn locally, with m kept off the track beside trip, before or together with a shorter done, ready and PULSEB. A strip of the sensor for one side is wider than half the pitch, so it has to span the column, with the two sides one above the other as mirror images, within the 0.5 um of height left under the area goal. This is open.
 
 BL and BLB halves apart in the level sensor
    A cell holding 0 is timed through BL and the first Schmitt trigger, one holding 1 through BLB and the second, and one LIMIT serves both. The sensor's NAND had full_a on the top nMOS of its stack and full_b on the bottom one, so an edge from BLB also had to move the node between the two devices. On the schematic at tt, with a cell on each side of one column and reltol 1e-5 (a one-off diagnostic copy of the sensitivity bench timing five periods a side), BLB ran 0.128 % slower than BL (9.746 against 9.733 ns) with drops for 50 mV of 6.29 and 6.30 %. The NAND pull-down is now two half-width stacks in opposite order (M6na to M6nd, 1.5/0.15 each, in place of two 3/0.15), so each input drives one top and one bottom device. The same run then gives 9.740 and 9.741 ns and a drop of 6.30 % on both sides. At the benches' default reltol of 1e-3 one period scatters by about 0.4 % from the next, so an offset of a few tenths of a percent is below what a bench that times one or two periods resolves.
