@@ -425,19 +425,237 @@ set ls(nand_n) {1.5 0.15 1}
 set ls(foot) {2 0.15 1}
 set ls(hold) {0.42 0.15 1}
 
-proc level_sensor {p bl blb s en} {
+proc level_sensor {p s} {
     global ls
-    pair pfet {*}$ls(hold) [list $p.trip_a $en VDDP] [list $p.trip_b $en VDDP]
-    pair pfetlvt {*}$ls(trip_p) [list $p.trip_a $bl VDDP] [list $p.trip_b $blb VDDP]
-    pair pfet {*}$ls(full_p) [list $p.full_a $p.trip_a VDDP] [list $p.full_b $p.trip_b VDDP]
     pair pfet {*}$ls(nand_p) [list $s $p.full_a VDDP] [list $s $p.full_b VDDP]
     pair nfet {*}$ls(nand_n) [list $s $p.full_a $p.stack_a] [list $s $p.full_b $p.stack_b]
     pair nfet {*}$ls(nand_n) [list $p.stack_a $p.full_b VSS] [list $p.stack_b $p.full_a VSS]
-    pair nfet {*}$ls(full_n) [list $p.full_a $p.trip_a VSS] [list $p.full_b $p.trip_b VSS]
-    pair nfet {*}$ls(trip_n) [list $p.trip_a $bl $p.lower_a] [list $p.trip_b $blb $p.lower_b]
-    pair nfet {*}$ls(feedback) [list VDDP $p.trip_a $p.lower_a] [list VDDP $p.trip_b $p.lower_b]
-    pair nfet {*}$ls(trip_n) [list $p.lower_a $bl $p.foot_a] [list $p.lower_b $blb $p.foot_b]
-    pair nfet {*}$ls(foot) [list $p.foot_a $en VSS] [list $p.foot_b $en VSS]
+}
+
+# level sensor trigger and inverter, one side a strip across the column
+# Each side's trip, full, lower and foot nodes stay in local interconnect. The BLB side is
+# the BL side turned half a turn and shares its n-well tap, so the halves stay mirror images.
+set strip(trip_fingers) 5
+
+proc sensor_strip {p bl blb en} {
+    global rows group
+    lappend rows [dict create kind sensor group $group well n prefix $p inputs [list $bl $blb] en $en]
+}
+
+# local frame of one side, from the substrate tap at 0 to the top of the shared well tap
+proc sensor_geom {} {
+    global ls strip axis
+    set g [dict create]
+    set finger [expr {double([lindex $ls(trip_p) 0]) / $strip(trip_fingers)}]
+    set bottom_n 0.95
+    set top_n [expr {$bottom_n + max([lindex $ls(foot) 0], [lindex $ls(trip_n) 0], [lindex $ls(full_n) 0], [lindex $ls(feedback) 0])}]
+    set bus [expr {$top_n + 0.45}]
+    set upper [expr {$bus + 0.55}]
+    set bottom_p [expr {$upper + 0.45}]
+    set top_p [expr {$bottom_p + max($finger, [lindex $ls(hold) 0], [lindex $ls(full_p) 0])}]
+    set tap [expr {$top_p + 0.63}]
+
+    # x of the feedback, trip pMOS, hold and foot, and inverter diffusions from the left
+    set lt [lindex $ls(trip_p) 1]
+    set width [expr {0.58 + [lindex $ls(feedback) 1] + 0.3 + $strip(trip_fingers) * (0.29 + $lt) + 0.29 \
+        + 0.3 + 0.58 + [lindex $ls(hold) 1] + 0.3 + 0.58 + [lindex $ls(full_p) 1]}]
+    set x [expr {round(($axis - $width / 2.0) * 200) / 200.0}]
+    dict set g feedback $x
+    set x [expr {$x + 0.58 + [lindex $ls(feedback) 1] + 0.3}]
+    dict set g trip $x
+    set x [expr {$x + $strip(trip_fingers) * (0.29 + $lt) + 0.29 + 0.3}]
+    dict set g hold $x
+    set x [expr {$x + 0.58 + [lindex $ls(hold) 1] + 0.3}]
+    dict set g full $x
+    foreach name {finger bottom_n top_n bus upper bottom_p top_p tap} { dict set g $name [set $name] }
+    dict set g height [expr {$tap + 0.5}]
+    return $g
+}
+
+# side b is drawn through a half turn about the centre of the shared tap
+proc frame {flip base} {
+    global frame_flip frame_base
+    set frame_flip $flip
+    set frame_base $base
+}
+
+proc fx {x} {
+    global frame_flip pitch
+    return [expr {$frame_flip ? $pitch - $x : $x}]
+}
+
+proc fy {y} {
+    global frame_flip frame_base
+    return [expr {$frame_flip ? $frame_base - $y : $frame_base + $y}]
+}
+
+proc frect {layer x0 y0 x1 y1} {
+    rect $layer [fx $x0] [fy $y0] [fx $x1] [fy $y1]
+}
+
+# a diffusion with gates at the given centres, contacts between
+proc strip_mos {diff contact x0 y0 w l gates} {
+    set n [llength $gates]
+    frect $diff $x0 $y0 [expr {$x0 + $n * (0.29 + $l) + 0.29}] [expr {$y0 + $w}]
+    for {set j 0} {$j <= $n} {incr j} {
+        set xc [expr {$x0 + 0.145 + $j * (0.29 + $l)}]
+        frect $contact [expr {$xc - 0.085}] [expr {$y0 + 0.06}] [expr {$xc + 0.085}] [expr {$y0 + $w - 0.06}]
+        frect locali [expr {$xc - 0.085}] [expr {$y0 - 0.02}] [expr {$xc + 0.085}] [expr {$y0 + $w + 0.02}]
+    }
+}
+
+proc contact_x {x0 l j} { return [expr {$x0 + 0.145 + $j * (0.29 + $l)}] }
+proc gate_x {x0 l j} { return [expr {$x0 + 0.29 + $l / 2.0 + $j * (0.29 + $l)}] }
+
+# poly contact on a pad at (x, y), joined to the gate at xg
+proc gate_pad {x y xg l} {
+    frect poly [expr {min($x - 0.165, $xg - $l / 2.0)}] [expr {$y - 0.165}] [expr {max($x + 0.165, $xg + $l / 2.0)}] [expr {$y + 0.165}]
+    frect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    frect locali [expr {$x - 0.165}] [expr {$y - 0.125}] [expr {$x + 0.165}] [expr {$y + 0.125}]
+}
+
+proc strip_li {x y0 y1} {
+    frect locali [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+}
+
+# pins of one side in its local frame, as {net x y}
+proc sensor_pins {p side input en} {
+    global ls
+    set g [sensor_geom]
+    set lt [lindex $ls(trip_p) 1]
+    set mx [contact_x [expr {[dict get $g trip] + 0.29 + $lt}] $lt 1]
+    set ex [contact_x [dict get $g hold] [lindex $ls(hold) 1] 1]
+    set ox [contact_x [dict get $g full] [lindex $ls(full_p) 1] 1]
+    return [list [list $input $mx [dict get $g upper]] [list $en $ex [dict get $g bus]] \
+        [list $p.full_$side $ox [expr {[dict get $g bottom_p] + [lindex $ls(full_p) 0] / 2.0}]]]
+}
+
+proc sensor_side {p side input en} {
+    global ls strip
+    set g [sensor_geom]
+    dict with g {}
+    set trip_x $trip
+    set hold_x $hold
+    set full_x $full
+    set feedback_x $feedback
+    set vss_li 0.165
+    set vdd_li [expr {$tap + 0.335}]
+    set bridge0 0.55
+    set bridge1 0.72
+
+    # feedback nMOS, drain to VDDP up its own channel
+    lassign $ls(feedback) w l
+    strip_mos ndiff ndiffc $feedback_x $bottom_n $w $l [list [gate_x $feedback_x $l 0]]
+    set gx [gate_x $feedback_x $l 0]
+    frect poly [expr {$gx - $l / 2.0}] [expr {$bottom_n - 0.13}] [expr {$gx + $l / 2.0}] $bus
+    set lower_x [contact_x $feedback_x $l 1]
+    gate_pad $lower_x $bus $gx $l
+    strip_li [contact_x $feedback_x $l 0] $bottom_n $vdd_li
+    strip_li $lower_x $bridge0 $bottom_n
+    set bus_left [expr {$lower_x - 0.165}]
+
+    # trip pMOS fingers over the nMOS stack, all gates on the input
+    set lt [lindex $ls(trip_p) 1]
+    set fingers {}
+    for {set j 0} {$j < $strip(trip_fingers)} {incr j} { lappend fingers [gate_x $trip_x $lt $j] }
+    strip_mos pdiff pdiffc $trip_x $bottom_p $finger $lt $fingers
+    foreach gx $fingers {
+        frect poly [expr {$gx - $lt / 2.0}] [expr {$bottom_p - 0.13}] [expr {$gx + $lt / 2.0}] [expr {$top_p + 0.33}]
+        frect pfetlvt [expr {$gx - $lt / 2.0}] $bottom_p [expr {$gx + $lt / 2.0}] [expr {$bottom_p + $finger}]
+    }
+    frect poly [expr {[lindex $fingers 0] - $lt / 2.0}] [expr {$top_p + 0.13}] [expr {[lindex $fingers end] + $lt / 2.0}] [expr {$top_p + 0.33}]
+    for {set j 0} {$j <= $strip(trip_fingers)} {incr j} {
+        set xc [contact_x $trip_x $lt $j]
+        if {$j % 2} { strip_li $xc $bus $bottom_p } else { strip_li $xc [expr {$bottom_p + $finger}] $vdd_li }
+    }
+
+    lassign $ls(trip_n) w l
+    set stack_x [expr {$trip_x + 0.29 + $lt}]
+    set stack [list [gate_x $stack_x $l 0] [gate_x $stack_x $l 1]]
+    strip_mos ndiff ndiffc $stack_x $bottom_n $w $l $stack
+    foreach gx $stack {
+        frect poly [expr {$gx - $l / 2.0}] [expr {$bottom_n - 0.13}] [expr {$gx + $l / 2.0}] $bottom_p
+    }
+    set middle_x [contact_x $stack_x $l 1]
+    gate_pad $middle_x $upper [lindex $stack 0] $l
+    frect poly [lindex $stack 0] [expr {$upper - 0.165}] [lindex $stack 1] [expr {$upper + 0.165}]
+    strip_li [contact_x $stack_x $l 0] [expr {$bottom_n + $w}] $bus
+    strip_li $middle_x $bridge0 $bottom_n
+    strip_li [contact_x $stack_x $l 2] $bridge0 $bottom_n
+    frect locali [expr {$lower_x - 0.085}] $bridge0 [expr {$middle_x + 0.085}] $bridge1
+    set foot_left [contact_x $stack_x $l 2]
+
+    # hold pMOS over the foot nMOS, one gate on the enable
+    lassign $ls(hold) w l
+    set gx [gate_x $hold_x $l 0]
+    strip_mos pdiff pdiffc $hold_x $bottom_p $w $l [list $gx]
+    lassign $ls(foot) wf lf
+    strip_mos ndiff ndiffc $hold_x $bottom_n $wf $lf [list $gx]
+    frect poly [expr {$gx - $l / 2.0}] [expr {$bottom_n - 0.13}] [expr {$gx + $l / 2.0}] [expr {$bottom_p + $w + 0.13}]
+    set enable_x [contact_x $hold_x $l 1]
+    gate_pad $enable_x $upper $gx $l
+    strip_li [contact_x $hold_x $l 0] $bus $bottom_p
+    strip_li $enable_x [expr {$bottom_p + $w}] $vdd_li
+    strip_li [contact_x $hold_x $l 0] $bridge0 $bottom_n
+    strip_li $enable_x $vss_li $bottom_n
+    frect locali [expr {$foot_left - 0.085}] $bridge0 [expr {[contact_x $hold_x $l 0] + 0.085}] $bridge1
+    frect viali [expr {$enable_x - 0.085}] [expr {$upper - 0.085}] [expr {$enable_x + 0.085}] [expr {$upper + 0.085}]
+    frect metal1 [expr {$enable_x - 0.16}] [expr {$bus - 0.16}] [expr {$enable_x + 0.16}] [expr {$upper + 0.16}]
+
+    # inverter to full
+    lassign $ls(full_p) wp l
+    lassign $ls(full_n) wn ln
+    set gx [gate_x $full_x $l 0]
+    strip_mos pdiff pdiffc $full_x $bottom_p $wp $l [list $gx]
+    strip_mos ndiff ndiffc $full_x $bottom_n $wn $ln [list $gx]
+    frect poly [expr {$gx - $l / 2.0}] [expr {$bottom_n - 0.13}] [expr {$gx + $l / 2.0}] [expr {$bottom_p + $wp + 0.13}]
+    set source_x [contact_x $full_x $l 0]
+    gate_pad $source_x $bus $gx $l
+    strip_li $source_x [expr {$bottom_p + $wp}] $vdd_li
+    strip_li $source_x $vss_li $bottom_n
+    strip_li [contact_x $full_x $l 1] [expr {$bottom_n + $wn}] $bottom_p
+
+    # trip bus
+    frect locali $bus_left [expr {$bus - 0.125}] [expr {$source_x + 0.165}] [expr {$bus + 0.125}]
+
+    # the enable pin is on metal 1 below its pad
+    foreach pin [sensor_pins $p $side $input $en] {
+        lassign $pin net x y
+        if {$net ne $en} {
+            frect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        }
+        via1 [fx $x] [fy $y]
+        stub $net [fy $y] [expr {[fx $x] - 0.16}] [expr {[fx $x] + 0.16}]
+    }
+}
+
+proc sensor_draw {p inputs en y0} {
+    global pitch
+    set g [sensor_geom]
+    set tap [dict get $g tap]
+    set height [dict get $g height]
+    rect nwell 0 [expr {$y0 + [dict get $g bottom_p] - 0.3}] $pitch [expr {$y0 + $tap + $height - [dict get $g bottom_p] + 0.3}]
+    frame 0 $y0
+    sensor_side $p a [lindex $inputs 0] $en
+    frame 1 [expr {$y0 + $tap + $height}]
+    sensor_side $p b [lindex $inputs 1] $en
+}
+
+# absolute pins of both sides, as {net x y}
+proc sensor_abs_pins {p inputs en y0} {
+    global pitch
+    set g [sensor_geom]
+    set top [expr {$y0 + [dict get $g tap] + [dict get $g height]}]
+    set pins {}
+    foreach pin [sensor_pins $p a [lindex $inputs 0] $en] {
+        lassign $pin net x y
+        lappend pins [list $net $x [expr {$y0 + $y}]]
+    }
+    foreach pin [sensor_pins $p b [lindex $inputs 1] $en] {
+        lassign $pin net x y
+        lappend pins [list $net [expr {$pitch - $x}] [expr {$top - $y}]]
+    }
+    return $pins
 }
 
 # one-shot
@@ -633,7 +851,8 @@ set groups {
     {{refill_driver xrf pulseb}}
     {{delay_chain xos pulseb}}
     {{one_shot xos s ten pulseb}}
-    {{level_sensor xls m mb s ten}}
+    {{level_sensor xls s}}
+    {{sensor_strip xls m mb ten}}
     {{tff xd0 s ten m0}}
     {{tff xd1 m0 ten m1 1}}
     {{tff xd2 m1 ten m2}}
@@ -823,6 +1042,25 @@ proc place_and_route {} {
         set reach 0.0
 
         foreach row [lreverse $rows] {
+            # the sensor strips bring their own taps and wells
+            if {[dict get $row kind] eq "sensor"} {
+                if {$well eq "p"} {
+                    close_run
+                    set y [expr {$y + 0.6}]
+                }
+                set well n
+                tap_row
+                set g [sensor_geom]
+                dict set row y0 $tap_y
+                lappend placed $row
+                lappend placed [dict create kind tap well p y0 [expr {$tap_y + [dict get $g tap]}]]
+                set tap_y [expr {$tap_y + [dict get $g tap] + [dict get $g height] - 0.5}]
+                lappend placed [dict create kind tap well n y0 $tap_y]
+                set reach $tap_y
+                set y [expr {$tap_y + 0.64}]
+                continue
+            }
+
             # a strip brings its own taps and ends in the n-well
             if {[dict get $row kind] eq "chain"} {
                 if {$well eq "p"} {
@@ -886,6 +1124,12 @@ proc place_and_route {} {
             }
             if {[dict get $row kind] eq "chain"} {
                 foreach pin [chain_pins [dict get $row stages] [dict get $row outputs] $y0] {
+                    lappend terminals [list [lindex $pin 0] [lindex $pin 2]]
+                }
+                continue
+            }
+            if {[dict get $row kind] eq "sensor"} {
+                foreach pin [sensor_abs_pins [dict get $row prefix] [dict get $row inputs] [dict get $row en] $y0] {
                     lappend terminals [list [lindex $pin 0] [lindex $pin 2]]
                 }
                 continue
@@ -1131,6 +1375,9 @@ foreach items $drawn {
 foreach row $placed {
     if {[dict get $row kind] eq "chain"} {
         chain_draw [dict get $row stages] [dict get $row outputs] [dict get $row y0]
+    }
+    if {[dict get $row kind] eq "sensor"} {
+        sensor_draw [dict get $row prefix] [dict get $row inputs] [dict get $row en] [dict get $row y0]
     }
 }
 dict for {net span} $spans {
