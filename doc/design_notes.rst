@@ -55,10 +55,13 @@ Loop gap not closed by sizes
    With the balanced NAND drawn, the sensitivity bench at tt gives 13.13 ns on the extracted column (BLB side, 13.05 ns on BL) against 9.77 ns on the schematic. One-off 60 ns runs of copies of that deck, timing the BL side, with chosen devices of the extracted netlist rescaled in place and the schematic netlisted with the same sizes, showed why sizes alone do not close the gap. The period follows the refill pulse steeply, because the pulse ends while m is still rising. On the schematic, a pulse 30 ps shorter (0.445 against 0.475 ns) lowers m's peak from 1.747 to 1.737 V and the period from 9.99 to 9.71 ns. Doubling the delay chain's devices shortens the drawn pulse from 0.99 to 0.70 ns and the extracted period from 13.04 to 12.30 ns, still 23 % above the unchanged schematic's 9.99 ns in the same runs. A faster sensor output inverter and NAND (pMOS three times, nMOS twice as wide) move the drawn sensor's fall from 1.04 to 0.82 ns after its rise and leave the period at 13.04 ns, since the timeout still ends the pulse. With a pulse long enough for m to settle near VDDP on both (delay chain doubled, M13n 0.84/3), the schematic runs at 12.04 ns with a 0.92 ns pulse and the extracted column at 13.86 ns with a 1.65 ns pulse, still 15 % apart, and every period grows by 2 ns, more than the ss_cold limit allows. What remains is the drawn delay chain's 0.7 ns of extra pulse and the wiring on m and the bitline, which slows the discharge by 4.5 %. The delay chain, PULSEB and the sensor's inner nodes must be drawn with local wiring so that the drawn pulse stays within about 0.15 ns of the schematic's, and no size change was kept.
 
 Delay chain drawn as a strip
-   The one-shot's four delay stages (PULSEB to delay1, delay2, done and ready) now form one strip with its own taps, each stage an nMOS under its pMOS on one poly gate, joined in local interconnect. Only PULSEB, done and ready reach tracks. delay1 went from 6.0 to 0.7 fF of wiring and delay2 from 8.0 to 1.0 fF, done from 12.0 to 8.0 fF and PULSEB from 20.5 to 16.9 fF. The drawn pulse shortened from 0.99 to 0.68 ns, and the sensitivity bench on the extracted column gives 12.19 ns at tt (BLB side, 12.16 ns on BL), 14.80 ns at ss_cold and 9.38 ns at ff_hot, with drops of 6.07, 7.31 and 5.20 %, against 9.77 ns on the schematic at tt. The loop is still 25 % slower than the schematic.
+   The one-shot's four delay stages (PULSEB to delay1, delay2, done and ready) now form one strip with its own taps, each stage an nMOS under its pMOS on one poly gate, joined in local interconnect. Only PULSEB, done and ready reach tracks. delay1 went from 6.0 to 0.7 fF of wiring and delay2 from 8.0 to 1.0 fF, done from 12.0 to 8.0 fF and PULSEB from 20.5 to 16.9 fF. The drawn pulse shortened from 0.99 to 0.68 ns and the sensitivity bench gave 12.19 ns at tt on the extracted column, against 13.13 ns before and 9.77 ns on the schematic.
 
-Loop gap left after the delay strip
-   One-off 60 ns runs of copies of that tt deck, timing the BL side with the wiring capacitance of chosen nets removed from the extracted netlist, show what a local drawing of the other monitor cells would buy. With the level sensor's trip and full nodes unwired the loop runs at 11.58 ns, and with done, ready and PULSEB unwired as well at 10.35 ns, 6 % over the schematic. With done and ready alone unwired it runs at 13.74 ns, and with done, ready and PULSEB at 13.50 ns, because the pulse (0.50 ns) then ends before the sensor output falls and the one-shot fires again. The 2.9 fF between m and trip_a, whose tracks are neighbours, is worth 0.17 ns (11.99 ns without it). Giving m and mb the outer tracks halved that coupling and took 5 fF off m, but the sensitivity bench still gave 12.19 ns, so that change was not kept. The sensor's trip and full nodes must therefore be drawn locally, with m kept off the track beside trip, before or together with a shorter done, ready and PULSEB. A strip of the sensor for one side is wider than half the pitch, so it has to span the column, with the two sides one above the other as mirror images, within the 0.5 um of height left under the area goal. This is open.
+Level sensor drawn as strips
+   One-off 60 ns runs of copies of that tt deck, timing the BL side with the wiring capacitance of chosen nets removed from the extracted netlist, showed that a shorter done and ready alone made things worse. With both unwired the loop ran at 13.74 ns, because the pulse then ended before the sensor output fell and the one-shot fired again, while the sensor's trip and full nodes unwired gave 11.58 ns. Each side of the sensor's trigger and inverter is now a strip across the column, the trip pMOS as five 1.6 um fingers over the nMOS stack on shared gates, with the BLB side turned half a turn about the n-well tap the two sides share. trip went from 9.7 to 3.3 fF of wiring and lower and foot to under 1 fF, and the column shrank to 387.78 um. The sensitivity bench on the extracted column gives 12.05 ns at tt, 14.58 ns at ss_cold and 9.26 ns at ff_hot (BL side, BLB within 0.4 %), with drops of 6.20, 7.26 and 5.20 %, against 9.77, 11.52 and 7.53 ns on the schematic. The drawn pulse is 0.70 ns against 0.45 ns on the schematic.
+
+Loop gap left after the strips
+   The drawn loop is still 23 % slower than the schematic at tt. The same kind of one-off runs on the column with both strips place the rest in full_a and full_b (8.8 and 7.7 fF, on tracks to the NAND rows), done and ready (7.5 and 8.5 fF, on tracks into the one-shot's complex gate) and PULSEB (16.6 fF). With done and ready unwired the loop now runs at 10.97 ns without firing again, and with full, PULSEB, done and ready all unwired at 10.46 ns, 7 % over the schematic. PULSEB, done and ready unwired without full gives 13.43 ns, as the one-shot fires again, so the sensor's output stage must get faster along with them. Placing the one-shot's nMOS and pMOS rows on either side of the delay strip cut ready from 8.5 to 6.9 fF and left the period at 12.01 ns, and giving m and mb the outer tracks (tried on the column with the delay strip alone) took 5 fF off m with no change in period, so neither was kept. Most of the remaining wiring on these nets is in the stubs and straps at their terminals, since much shorter tracks changed them little. The one-shot's request latch and PULSEB gate need to be drawn as strips of their own, with the sensor's NAND next to the full pins. This is open.
 
 BL and BLB halves apart in the level sensor
    A cell holding 0 is timed through BL and the first Schmitt trigger, one holding 1 through BLB and the second, and one LIMIT serves both. The sensor's NAND had full_a on the top nMOS of its stack and full_b on the bottom one, so an edge from BLB also had to move the node between the two devices. On the schematic at tt, with a cell on each side of one column and reltol 1e-5 (a one-off diagnostic copy of the sensitivity bench timing five periods a side), BLB ran 0.128 % slower than BL (9.746 against 9.733 ns) with drops for 50 mV of 6.29 and 6.30 %. The NAND pull-down is now two half-width stacks in opposite order (M6na to M6nd, 1.5/0.15 each, in place of two 3/0.15), so each input drives one top and one bottom device. The same run then gives 9.740 and 9.741 ns and a drop of 6.30 % on both sides. At the benches' default reltol of 1e-3 one period scatters by about 0.4 % from the next, so an offset of a few tenths of a percent is below what a bench that times one or two periods resolves.
@@ -136,13 +139,13 @@ Out of tracks
    The first floorplan, 14 vertical metal 3 tracks on a 9 um pitch, ran out in the flip-flops and the sense amplifier. Every second flip-flop is now mirrored, the sense amplifier rows are grouped by stage, and the pitch is 10.24 um with 16 tracks.
 
 Long bitlines
-   With the bitline loads spread down the column, the bitlines carried 90 to 100 fF of wiring. Placing every bitline load (precharge, write driver, sense amplifier, level sensor, refill, capacitor switches) next to the array brought them to 63 and 70 fF. With the monitor behind its switches and the periphery at 389 um, a read sees 53 fF on BL and 55 fF on BLB, and 50 and 52 fF since the bitlines run beside the sense nodes (``make bitline-cap`` at tt, extracted column).
+   With the bitline loads spread down the column, the bitlines carried 90 to 100 fF of wiring. Placing every bitline load (precharge, write driver, sense amplifier, level sensor, refill, capacitor switches) next to the array brought them to 63 and 70 fF. With the monitor behind its switches and the periphery at 389 um, a read sees 53 fF on BL and 55 fF on BLB (``make bitline-cap`` at tt, extracted column). With the bitlines beside the sense nodes and the monitor redrawn it sees 46 and 54 fF, as BL and BLB now run beside the sense amplifier's flop nodes, which move with them while SAE is low.
 
 Sense amplifier resolving against the split
    In the 389 um column a read of 0 failed at tt and ss_cold although the bitlines were 280 mV apart at SAE. The SAE track ran beside the track of SA and not beside that of SAB, and the 2.8 fF between them lifted SA as SAE rose, so the latch resolved the wrong way. The read passed once that one capacitor was taken out of the extracted netlist. The nets of a mirrored row of the bitlines, sense amplifier, level sensor and monitor capacitors now take mirrored tracks, which puts SA and SAB each between a supply track and a mirrored neighbour. The read then gives 1.98 ns at tt and 3.02 ns at ss_cold (read bench, extracted column).
 
 SAE beside SA again after the NAND redraw
-   Drawing the level sensor's NAND as two stacks changed the track ends low in the column, and the tracks above were given out anew. SAE landed on track 5 beside SA (track 6) and Q on track 10 beside SAB, and the read took 5.84 ns at ss_cold and 2.26 ns at tt (``signoff run signoff/column.toml``, read bench, extracted column) against 3.02 and 1.98 ns before. A router rule that keeps nets without a mirror off the tracks beside SA and SAB ran out of tracks for Q. The router now gives out the sense nodes and their neighbours before any other net: SA takes the track between VSS and BL, and SAB the track between VDDP and BLB, for the whole span of the sense amplifier. The read then takes 1.97 ns at tt, 3.00 ns at ss_cold and 1.55 ns at ff_hot (``signoff run signoff/column.toml``, read bench, extracted column), and this entry is closed.
+   Drawing the level sensor's NAND as two stacks changed the track ends low in the column, and the tracks above were given out anew. SAE landed on track 5 beside SA (track 6) and Q on track 10 beside SAB, and the read took 5.84 ns at ss_cold and 2.26 ns at tt (``signoff run signoff/column.toml``, read bench, extracted column) against 3.02 and 1.98 ns before. A router rule that keeps nets without a mirror off the tracks beside SA and SAB ran out of tracks for Q. The router now gives out the sense nodes and their neighbours before any other net: SA takes the track between VSS and BL, and SAB the track between VDDP and BLB, for the whole span of the sense amplifier. The read then takes 1.98 ns at tt, 3.01 ns at ss_cold and 1.56 ns at ff_hot (``signoff run signoff/column.toml``, read bench, extracted column), and this entry is closed.
 
 Metal 3 stubs below the minimum area
    A net whose terminals all lay in one row got a track of 0.67 um, under the 0.24 um2 of m3.6. Every track is now at least 0.75 um long.

@@ -433,8 +433,9 @@ proc level_sensor {p s} {
 }
 
 # level sensor trigger and inverter, one side a strip across the column
-# Each side's trip, full, lower and foot nodes stay in local interconnect. The BLB side is
-# the BL side turned half a turn and shares its n-well tap, so the halves stay mirror images.
+# Each side's trip, lower and foot nodes stay in local interconnect, and only the input, the
+# enable and full reach tracks. The BLB side is the BL side turned half a turn and shares its
+# n-well tap, so the halves stay mirror images.
 set strip(trip_fingers) 5
 
 proc sensor_strip {p bl blb en} {
