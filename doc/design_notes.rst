@@ -51,11 +51,23 @@ Columns locked through the header
 Loop slower once drawn
    The first column, about 580 um tall, oscillated at 12.8 ns at tt against 9.7 ns for the schematic, and at 14.6 ns against 10.8 ns at ss_cold. The column now stands 389 um tall with the monitor's cells next to each other below the bitline loads, which cut the sensor output from 50 to 27 fF and the refill gate from 51 to 15 fF, and still runs at 12.99 ns at tt against 9.79 ns for the schematic (sensitivity bench, extracted column and schematic). One-off runs of the extracted netlist with the wiring capacitance of chosen nets removed placed the cause. Without any wiring the loop runs at 9.45 ns, and with only the bitlines, m and mb wired at 9.92 ns. The rest comes from the level sensor, the one-shot and the refill driver together, whose inner nodes carry 4 to 15 fF of wiring each, about as much as their gates. The longer delay chain widens the refill pulse from 0.45 to 0.95 ns, which refills m to 1.81 V instead of 1.74 V, and the slower sensor holds its output high until the pulse ends. With only the delay chain unwired the one-shot fires twice and the period grows to 13.6 ns, so these cells must be made fast together. Reordering their rows to shorten the tracks changed these nets by under 1 fF, since most of their capacitance is in each terminal's straps and stubs. With their wiring scaled to 30 % in the same netlist the loop still runs at 11.35 ns, 16 % over the schematic, because on the schematic the sensor output falls only 0.05 ns after the timeout ends the pulse, and any later fall holds or repeats the pulse. A compact drawing of these cells with their inner nets on local interconnect is needed, and so are delay-chain and sensor sizes that keep that margin with the drawn loads. Neither is done yet, and at ss_cold the loop runs at 15.65 ns against 11.56 ns for the schematic.
 
+Loop gap not closed by sizes
+   With the balanced NAND drawn, the sensitivity bench at tt gives 13.13 ns on the extracted column (BLB side, 13.05 ns on BL) against 9.77 ns on the schematic. One-off 60 ns runs of copies of that deck, timing the BL side, with chosen devices of the extracted netlist rescaled in place and the schematic netlisted with the same sizes, showed why sizes alone do not close the gap. The period follows the refill pulse steeply, because the pulse ends while m is still rising. On the schematic, a pulse 30 ps shorter (0.445 against 0.475 ns) lowers m's peak from 1.747 to 1.737 V and the period from 9.99 to 9.71 ns. Doubling the delay chain's devices shortens the drawn pulse from 0.99 to 0.70 ns and the extracted period from 13.04 to 12.30 ns, still 23 % above the unchanged schematic's 9.99 ns in the same runs. A faster sensor output inverter and NAND (pMOS three times, nMOS twice as wide) move the drawn sensor's fall from 1.04 to 0.82 ns after its rise and leave the period at 13.04 ns, since the timeout still ends the pulse. With a pulse long enough for m to settle near VDDP on both (delay chain doubled, M13n 0.84/3), the schematic runs at 12.04 ns with a 0.92 ns pulse and the extracted column at 13.86 ns with a 1.65 ns pulse, still 15 % apart, and every period grows by 2 ns, more than the ss_cold limit allows. What remains is the drawn delay chain's 0.7 ns of extra pulse and the wiring on m and the bitline, which slows the discharge by 4.5 %. The delay chain, PULSEB and the sensor's inner nodes must be drawn with local wiring so that the drawn pulse stays within about 0.15 ns of the schematic's, and no size change was kept.
+
+Delay chain drawn as a strip
+   The one-shot's four delay stages (PULSEB to delay1, delay2, done and ready) now form one strip with its own taps, each stage an nMOS under its pMOS on one poly gate, joined in local interconnect. Only PULSEB, done and ready reach tracks. delay1 went from 6.0 to 0.7 fF of wiring and delay2 from 8.0 to 1.0 fF, done from 12.0 to 8.0 fF and PULSEB from 20.5 to 16.9 fF. The drawn pulse shortened from 0.99 to 0.68 ns and the sensitivity bench gave 12.19 ns at tt on the extracted column, against 13.13 ns before and 9.77 ns on the schematic.
+
+Level sensor drawn as strips
+   One-off 60 ns runs of copies of that tt deck, timing the BL side with the wiring capacitance of chosen nets removed from the extracted netlist, showed that a shorter done and ready alone made things worse. With both unwired the loop ran at 13.74 ns, because the pulse then ended before the sensor output fell and the one-shot fired again, while the sensor's trip and full nodes unwired gave 11.58 ns. Each side of the sensor's trigger and inverter is now a strip across the column, the trip pMOS as five 1.6 um fingers over the nMOS stack on shared gates, with the BLB side turned half a turn about the n-well tap the two sides share. trip went from 9.7 to 3.3 fF of wiring and lower and foot to under 1 fF, and the column shrank to 387.78 um. The sensitivity bench on the extracted column gives 12.05 ns at tt, 14.58 ns at ss_cold and 9.26 ns at ff_hot (BL side, BLB within 0.4 %), with drops of 6.20, 7.26 and 5.20 %, against 9.77, 11.52 and 7.53 ns on the schematic. The drawn pulse is 0.70 ns against 0.45 ns on the schematic.
+
+Loop gap left after the strips
+   The drawn loop is still 23 % slower than the schematic at tt. The same kind of one-off runs on the column with both strips place the rest in full_a and full_b (8.8 and 7.7 fF, on tracks to the NAND rows), done and ready (7.5 and 8.5 fF, on tracks into the one-shot's complex gate) and PULSEB (16.6 fF). With done and ready unwired the loop now runs at 10.97 ns without firing again, and with full, PULSEB, done and ready all unwired at 10.46 ns, 7 % over the schematic. PULSEB, done and ready unwired without full gives 13.43 ns, as the one-shot fires again, so the sensor's output stage must get faster along with them. Placing the one-shot's nMOS and pMOS rows on either side of the delay strip cut ready from 8.5 to 6.9 fF and left the period at 12.01 ns, and giving m and mb the outer tracks (tried on the column with the delay strip alone) took 5 fF off m with no change in period, so neither was kept. Most of the remaining wiring on these nets is in the stubs and straps at their terminals, since much shorter tracks changed them little. The one-shot's request latch and PULSEB gate need to be drawn as strips of their own, with the sensor's NAND next to the full pins. This is open.
+
 BL and BLB halves apart in the level sensor
-   A cell holding 0 is timed through BL and the first Schmitt trigger, one holding 1 through BLB and the second, and one LIMIT serves both. The sensor's NAND had full_a on the top nMOS of its stack and full_b on the bottom one, so an edge from BLB also had to move the node between the two devices. On the schematic at tt, with a cell on each side of one column and reltol 1e-5 (a one-off diagnostic copy of the sensitivity bench timing five periods a side), BLB ran 0.128 % slower than BL (9.746 against 9.733 ns) with drops for 50 mV of 6.29 and 6.30 %. The NAND pull-down is now two half-width stacks in opposite order (M6na to M6nd, 1.5/0.15 each, in place of two 3/0.15), so each input drives one top and one bottom device. The same run then gives 9.740 and 9.741 ns and a drop of 6.30 % on both sides. At ngspice's default reltol of 1e-3 one period scatters by up to 0.7 % from the next (ss_cold), which hides an offset of this size, so the sensitivity and monitor_macro benches run at 3e-4, where the scatter is under 0.05 %.
+   A cell holding 0 is timed through BL and the first Schmitt trigger, one holding 1 through BLB and the second, and one LIMIT serves both. The sensor's NAND had full_a on the top nMOS of its stack and full_b on the bottom one, so an edge from BLB also had to move the node between the two devices. On the schematic at tt, with a cell on each side of one column and reltol 1e-5 (a one-off diagnostic copy of the sensitivity bench timing five periods a side), BLB ran 0.128 % slower than BL (9.746 against 9.733 ns) with drops for 50 mV of 6.29 and 6.30 %. The NAND pull-down is now two half-width stacks in opposite order (M6na to M6nd, 1.5/0.15 each, in place of two 3/0.15), so each input drives one top and one bottom device. The same run then gives 9.740 and 9.741 ns and a drop of 6.30 % on both sides. At the benches' default reltol of 1e-3 one period scatters by about 0.4 % from the next, so an offset of a few tenths of a percent is below what a bench that times one or two periods resolves.
 
 BL and BLB halves apart once drawn
-   The extracted column of the first drawing runs 3.8 % slower through BLB at tt (13.54 against 13.03 ns, sensitivity bench on the extracted column, with the old NAND), with drops of 5.99 and 5.90 %, and monitor_macro on the extracted column gives a side_offset_pct of 3.68 % at tt against 0.15 % with the schematic column. The drawing loads the b side more than the a side: 3.3 fF more wire on BLB and 5.0 fF on MB, 1.5 fF more on trip_b, and more drain diffusion where the even-finger devices share their inner strips the other way on the b side (switch pMOS on BLB, refill and capacitor-switch devices on MB, trip pMOS on trip_b). trip_b also couples 2.1 fF to full_b, against the sensor's own edge, where trip_a couples 1.2 fF to S, with it. Moving the a side's loads and couplings to the b side's values in copies of the extracted netlist accounts for about half of the offset. The two halves must be drawn as exact mirrors, with the same terminal on the inner diffusion strips, and the side_offset row of the macro holds the result.
+   The extracted column of the first drawing runs 3.8 % slower through BLB at tt (13.54 against 13.03 ns, sensitivity bench on the extracted column, with the old NAND), with drops of 5.99 and 5.90 %, and monitor_macro on the extracted column gives a side_offset_pct of 3.68 % at tt against 0.15 % with the schematic column. The drawing loads the b side more than the a side: 3.3 fF more wire on BLB and 5.0 fF on MB, 1.5 fF more on trip_b, and more drain diffusion where the even-finger devices share their inner strips the other way on the b side (switch pMOS on BLB, refill and capacitor-switch devices on MB, trip pMOS on trip_b). trip_b also couples 2.1 fF to full_b, against the sensor's own edge, where trip_a couples 1.2 fF to S, with it. Moving the a side's loads and couplings to the b side's values in copies of the extracted netlist accounts for about half of the offset. The two halves must be drawn as exact mirrors, with the same terminal on the inner diffusion strips, and the side_offset row of the macro holds the result. The drawing with each side of the level sensor drawn as a strip, the BLB side the BL side turned half a turn about a shared well tap, gives the two sides within 0.4 % of each other at tt, ss_cold and ff_hot (sensitivity bench, extracted column).
 
 Active power on the extracted column
    The power bench, started from power-down with the words preloaded, gave 1.31 mW at tt on the extracted column against the 0.5 mW limit. The mean current of each of the last eight cycles was flat, so the keepers filling the monitor capacitors after wake-up were not the cause. A copy of the power bench that fed each block of the 16 extracted columns from a source of its own (a one-off diagnostic run, not kept) showed the array precharge at 261 uA, which restores the bitlines, the level sensors at 199 uA, the sense amplifiers at 99 uA, the divider at 56 uA and the array, control and decoder at 117 uA. Every read held the word line for the whole high phase and so discharged a bitline fully, and each slow bitline swing drove the level sensor's Schmitt triggers through their crowbar region and clocked the first divider stage. A latch now holds SAE until CLK falls and ends a read's word line when SAE fires, which leaves a read split of about 0.36 V (1.02 mW). A footer on each Schmitt trigger and a pull-up on its trip node, both driven by the column's test-mode enable, keep the level sensor still outside test mode (0.787 mW). The rest is in the write bitlines, about 180 fF each once drawn (estimated from that run's precharge current), of which the sensor gates and the refill and switch drains are about half, in the sense amplifiers and in the clock. With the word-line pulse at the fall of CLK removed (below) and the bench's window cut to two writes and two reads, the figure is 0.714 mW, and active_power stays in signoff/pending.
@@ -136,10 +148,13 @@ Out of tracks
    The first floorplan, 14 vertical metal 3 tracks on a 9 um pitch, ran out in the flip-flops and the sense amplifier. Every second flip-flop is now mirrored, the sense amplifier rows are grouped by stage, and the pitch is 10.24 um with 16 tracks.
 
 Long bitlines
-   With the bitline loads spread down the column, the bitlines carried 90 to 100 fF of wiring. Placing every bitline load (precharge, write driver, sense amplifier, level sensor, refill, capacitor switches) next to the array brought them to 63 and 70 fF. With the monitor behind its switches and the periphery at 389 um, a read sees 53 fF on BL and 55 fF on BLB (``make bitline-cap`` at tt, extracted column).
+   With the bitline loads spread down the column, the bitlines carried 90 to 100 fF of wiring. Placing every bitline load (precharge, write driver, sense amplifier, level sensor, refill, capacitor switches) next to the array brought them to 63 and 70 fF. With the monitor behind its switches and the periphery at 389 um, a read sees 53 fF on BL and 55 fF on BLB (``make bitline-cap`` at tt, extracted column). With the bitlines beside the sense nodes and the monitor redrawn it sees 46 and 54 fF, as BL and BLB now run beside the sense amplifier's flop nodes, which move with them while SAE is low.
 
 Sense amplifier resolving against the split
    In the 389 um column a read of 0 failed at tt and ss_cold although the bitlines were 280 mV apart at SAE. The SAE track ran beside the track of SA and not beside that of SAB, and the 2.8 fF between them lifted SA as SAE rose, so the latch resolved the wrong way. The read passed once that one capacitor was taken out of the extracted netlist. The nets of a mirrored row of the bitlines, sense amplifier, level sensor and monitor capacitors now take mirrored tracks, which puts SA and SAB each between a supply track and a mirrored neighbour. The read then gives 1.98 ns at tt and 3.02 ns at ss_cold (read bench, extracted column).
+
+SAE beside SA again after the NAND redraw
+   Drawing the level sensor's NAND as two stacks changed the track ends low in the column, and the tracks above were given out anew. SAE landed on track 5 beside SA (track 6) and Q on track 10 beside SAB, and the read took 5.84 ns at ss_cold and 2.26 ns at tt (``signoff run signoff/column.toml``, read bench, extracted column) against 3.02 and 1.98 ns before. A router rule that keeps nets without a mirror off the tracks beside SA and SAB ran out of tracks for Q. The router now gives out the sense nodes and their neighbours before any other net: SA takes the track between VSS and BL, and SAB the track between VDDP and BLB, for the whole span of the sense amplifier. The read then takes 1.98 ns at tt, 3.01 ns at ss_cold and 1.56 ns at ff_hot (``signoff run signoff/column.toml``, read bench, extracted column), and this entry is closed.
 
 Metal 3 stubs below the minimum area
    A net whose terminals all lay in one row got a track of 0.67 um, under the 0.24 um2 of m3.6. Every track is now at least 0.75 um long.
