@@ -97,7 +97,7 @@ COLUMN_CELLS = $(shell awk 'tolower($$1) ~ /^x/ {print $$NF}' spice/column.spice
 
 .PHONY: layout layout-png
 
-layout: build/layout/column.gds build/cells/column_flat.spice
+layout: build/layout/column.gds build/cells/column_flat.spice build/extracted/column_merged.spice
 
 build/layout/column.gds: layout/column.tcl
 	@mkdir -p build/layout
@@ -106,6 +106,13 @@ build/layout/column.gds: layout/column.tcl
 
 build/cells/column_flat.spice: spice/column.spice $(NETLISTS)
 	cat $(addprefix build/cells/,$(addsuffix .spice,$(COLUMN_CELLS))) $< >$@
+
+# Magic writes each finger as a device, so the simulated netlist has the parallel fingers merged; the
+# configurations name the merged file, so the extraction reads a configuration of its own
+build/extracted/column_merged.spice: build/layout/column.gds build/cells/column_flat.spice scripts/merge_fingers.py
+	printf 'include = "signoff/column.limits.toml"\n[library]\ncells = ["column"]\nlayout = "build/layout/{cell}.gds"\nschematic = "build/cells/column_flat.spice"\n' >build/layout/extract.toml
+	signoff extract build/layout/extract.toml column >build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	python3 scripts/merge_fingers.py build/extracted/column.spice $@
 
 # picture height in pixels, which keeps the file under about 100 KB
 HEIGHT ?= 800

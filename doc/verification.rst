@@ -20,7 +20,7 @@ Benches
    * - function
      - macro
      - ``failures``
-     - Starts powered down with data held and the monitor capacitors at 0 V. Writes words 0, 1, 14 and 15 in address order (neighbouring words complementary, every address bit toggling), reads them back, holds test mode with all 16 columns enabled on word 14, reads word 1 on the edge that ends it and then word 14, holds test mode on word 15 while the address steps to word 0, then reads words 15, 0 and 14. ``failures`` is the sum of wrong bits and of columns with fewer than three level-sensor edges in either test-mode window (``wrong_bits``, ``silent_columns``, ``fewest_sensor_edges``). 520 ns, print step 0.5 ns.
+     - Starts powered down with the complement of every pattern word held and the monitor capacitors at 0 V, so every write flips all 16 bits. Writes words 0, 1, 14 and 15 in address order (every address bit toggling), holds test mode for three cycles with all 16 columns enabled on word 14, reads word 1 on the edge that ends it, holds test mode for three cycles on word 15 while the address steps to word 0, then reads words 0, 15 and 14, so every pattern word is read back after test mode. ``failures`` is the sum of wrong bits and of columns with fewer than three level-sensor edges in either window, counted from 5 ns after TM is registered (``wrong_bits``, ``silent_columns``, ``fewest_sensor_edges``). 17 cycles, 349.5 ns, print step 0.5 ns.
    * - read
      - macro, column 0 in transistors
      - ``access_ns``
@@ -32,15 +32,15 @@ Benches
    * - sensitivity
      - column
      - ``drop_pct``
-     - Test mode on word 3 holding 0, period over three sensor periods from the second sensor edge, then the same with the access device's delvto raised by 50 mV. The period at ss_cold is also held to the period budget (monitor_period, at most 16 ns, a row of this project). Prints ``vth_shift_mv``, read 20 ps into a run with the precharge on. ``scripts/run_deck.py`` finds the access device in the extracted column by its nets.
+     - Test mode on word 3 holding 0, which discharges BL, then on word 4 holding 1, which discharges BLB. Each side is timed over three sensor periods from the second sensor edge, then the same in a second transient with both conducting access devices' delvto raised by 50 mV. ``drop_pct`` is the smaller drop of the two sides and ``period_ns`` the longer period, and each side's figures are printed too. The period at ss_cold is also held to the period budget (monitor_period, at most 16 ns, a row of this project). Prints ``vth_shift_mv``, read 20 ps into a run with the precharge on. Runs at reltol 3e-4. ``scripts/run_deck.py`` finds the access devices in the extracted column by their nets.
    * - separation
      - column
      - ``separation_sigma``
-     - Every word holds 0 and word 7 has its access delvto raised by 100 mV. One transient holds each word line for 45 ns in turn and measures the first whole period after it rises, 10 mismatch samples a corner. ``scripts/separation.py`` divides the gap between the healthy mean frequency and the shifted cell's by the healthy standard deviation.
+     - Words 0 to 7 hold 0 (BL discharges) and words 8 to 15 hold 1 (BLB discharges). Word 3 and word 12 have their conducting access delvto raised by 100 mV. One transient holds each word line in turn (45 ns, 60 ns for word 8, which is timed from its second edge, since its first can still be the last trip of the BL side) and measures one whole period, 10 mismatch samples a corner. ``scripts/separation.py`` takes the healthy cells of both sides as one population, since one LIMIT serves both, and reports the worse shifted cell's gap to the healthy mean frequency over the healthy standard deviation.
    * - monitor_macro
      - macro
      - ``drop_pct``
-     - Starts powered down with the monitor capacitors at 0 V and enters test mode with MCAP on the first CLK edge after READY, with only column 5 enabled, on word 3. Measures the period from the second to the third sensor rise as drawn, then in a second transient with the conducting access device 50 mV higher, and reads word 3 back after the first. Prints ``drawn_period_ns``, ``shifted_period_ns``, ``vddp_droop_mv``, ``supply_ohms`` and ``wrong_bits``. A row of this project (at least 3 % at tt, ss_cold and ff_hot) in signoff/colwear.toml.
+     - Starts powered down with the monitor capacitors at 0 V and enters test mode with MCAP on the first CLK edge after READY, with only column 5 enabled, on word 3, whose cell in column 5 discharges BLB. After one precharge cycle it enters test mode again on word 2, which discharges BL. Each window is timed over three sensor periods from the second sensor rise, and both words are read back. A second transient repeats the first window with the conducting access device of word 3 50 mV higher. Prints ``drop_pct``, ``side_offset_pct`` (the absolute offset between the two sides' periods), each side's period, ``vddp_droop_mv``, ``supply_ohms`` and ``wrong_bits``. Two rows of this project in signoff/colwear.toml: drop_pct at least 3 % and side_offset_pct at most 1 %, at tt, ss_cold and ff_hot.
    * - wakeup
      - macro
      - ``wakeup_ns``

@@ -462,9 +462,10 @@ def bench():
 
 # driver
 
+# the schematic macro with bypass off runs longer than an hour at tt
 def config_text():
     return "\n".join([f'include = "{CONFIG}"', "", "[[bench]]", 'name = "energy"',
-                      'command = "python3 scripts/energy.py --bench"', 'cell = "column"', "minutes = 60", ""])
+                      'command = "python3 scripts/energy.py --bench"', 'cell = "column"', "minutes = 180", ""])
 
 
 def drive(args):

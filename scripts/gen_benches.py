@@ -393,14 +393,17 @@ def power_bench(cells):
 
 MONITOR_WORDS = (3, 2)
 MONITOR_COLUMN = 5
-MONITOR_WINDOWS = ((1, 5), (6, 9))
+MONITOR_WINDOWS = ((1, 7), (8, 14))
+# sensor periods timed together, which averages the step error of one crossing at the default reltol
+MONITOR_PERIODS = 3
 
 
 def monitor_macro_bench(cells):
     """One enabled column in test mode through the real header, first on a word that the macro enters on
     the first CLK edge after READY with the monitor capacitors at 0 V, then, after one precharge cycle, on a
     neighbouring word whose cell in that column holds the other value, so one window discharges BL and the
-    other BLB. Each cell is timed as drawn and then with its conducting access device 50 mV higher."""
+    other BLB. Both cells are timed as drawn, which gives the offset between the sides, and the first again
+    with its conducting access device 50 mV higher, which gives the drop."""
     words = [pattern(word) for word in range(WORDS)]
     values = [(words[word] >> MONITOR_COLUMN) & 1 for word in MONITOR_WORDS]
     if sorted(values) != [0, 1]:
@@ -412,63 +415,57 @@ def monitor_macro_bench(cells):
     sensor = f"xdut.xc{MONITOR_COLUMN}.s"
     mask = 1 << MONITOR_COLUMN
 
+    last = MONITOR_WINDOWS[-1][1]
     stim = Stimulus()
-    wake(stim, 12)
+    wake(stim, last + len(MONITOR_WORDS))
     for word, (enter, leave) in zip(MONITOR_WORDS, MONITOR_WINDOWS):
         stim.cycle(enter, address=word, write=0, test=1, mcap=1, data=mask)
         stim.cycle(leave, test=0, mcap=0)
-    last = MONITOR_WINDOWS[-1][1]
     checks = []
     for index, word in enumerate(MONITOR_WORDS):
         stim.cycle(last + 1 + index, address=word, write=0)
         checks.append((rise(last + 1 + index), words[word]))
     stop = rise(last + 1 + len(MONITOR_WORDS))
 
+    def timed(side, enter, run):
+        start = f" from={rise(enter):g}n" if enter > 1 else ""
+        return [f"meas tran ta when v({sensor})=half rise=2{start}",
+                f"meas tran tb when v({sensor})=half rise={2 + MONITOR_PERIODS}{start}",
+                f"let {side}_period = (tb - ta)/{MONITOR_PERIODS}",
+                f"let period_ns = {side}_period*1e9",
+                f'echo "{run}_period_{side}_ns = $&period_ns"']
+
     lines = header("colwear monitor in the macro: one enabled column, a cell on each side, drawn and with a 50 mV "
                    "access shift", cells)
-    lines += ["* at the default reltol one period scatters by up to 0.7 %, more than the side offset that is read here",
-              ".options reltol=3e-4", ""]
     lines += stim.sources()
     lines += ["", "* powered down with data held"] + cell_states(words) + powered_down()
     lines += ["", f".save v(vdd) v(xdut.vddp) i(vvdd) v({sensor}) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
               f".tran 0.2n {stop:g}n uic", ""]
-    lines += [".control", "set num_threads=1", "let wrong = 0", "let droop_mv = 0"]
-    for run, shift in (("drawn", 0), ("shifted", 0.05)):
-        if shift:
-            lines += [f"alter {device} = ${side}_old + {shift}" for side, device in zip(sides, devices)]
-        # the shifted run stops once its periods are in, the words were read back in the first
-        lines += ["", f"* {run}", "run" if not shift else f"tran 0.2n {rise(last):g}n uic",
-                  "let half = v(vdd)[0]/2"]
-        if not shift:
-            for side, device in zip(sides, devices):
-                lines += [f"let {side}_old = {device}", f'set {side}_old = "$&{side}_old"']
-        for side, (enter, _) in zip(sides, MONITOR_WINDOWS):
-            start = f" from={rise(enter):g}n" if enter > 1 else ""
-            lines += [f"meas tran ta when v({sensor})=half rise=2{start}",
-                      f"meas tran tb when v({sensor})=half rise=3{start}",
-                      f"let {side}_period = tb - ta",
-                      f"let period_ns = {side}_period*1e9",
-                      f'echo "{run}_period_{side}_ns = $&period_ns"']
-            if not shift:
-                lines += ["meas tran vddp_high max v(xdut.vddp) from=ta to=tb",
-                          "meas tran vddp_low min v(xdut.vddp) from=ta to=tb",
-                          "meas tran idd_high max i(vvdd) from=ta to=tb",
-                          "meas tran idd_low min i(vvdd) from=ta to=tb",
-                          "let window_mv = (vddp_high - vddp_low)*1000",
-                          "let droop_mv = (window_mv gt droop_mv) ? window_mv : droop_mv",
-                          f"let {side}_ohms = (vddp_high - vddp_low)/(idd_high - idd_low)"]
-        if not shift:
-            lines += read_checks(checks)
-            lines += ['set bl_period0 = "$&bl_period"', 'set blb_period0 = "$&blb_period"',
-                      "let supply_ohms = (bl_ohms + blb_ohms)/2",
-                      'echo "vddp_droop_mv = $&droop_mv"', 'echo "supply_ohms = $&supply_ohms"']
-    lines += ["", "let drop_bl_pct = 100*(1 - $bl_period0/bl_period)",
-              "let drop_blb_pct = 100*(1 - $blb_period0/blb_period)",
-              "let drop_pct = (drop_bl_pct lt drop_blb_pct) ? drop_bl_pct : drop_blb_pct",
+    lines += [".control", "set num_threads=1", "let wrong = 0", "let droop_mv = 0", "", "* drawn", "run",
+              "let half = v(vdd)[0]/2", f"let old = {devices[0]}", 'set old = "$&old"']
+    for side, (enter, _) in zip(sides, MONITOR_WINDOWS):
+        lines += timed(side, enter, "drawn")
+        lines += ["meas tran vddp_high max v(xdut.vddp) from=ta to=tb",
+                  "meas tran vddp_low min v(xdut.vddp) from=ta to=tb",
+                  "meas tran idd_high max i(vvdd) from=ta to=tb",
+                  "meas tran idd_low min i(vvdd) from=ta to=tb",
+                  "let window_mv = (vddp_high - vddp_low)*1000",
+                  "let droop_mv = (window_mv gt droop_mv) ? window_mv : droop_mv",
+                  f"let {side}_ohms = (vddp_high - vddp_low)/(idd_high - idd_low)"]
+    lines += read_checks(checks)
+    lines += ['set bl_period0 = "$&bl_period"', 'set blb_period0 = "$&blb_period"',
+              "let supply_ohms = (bl_ohms + blb_ohms)/2",
+              'echo "vddp_droop_mv = $&droop_mv"', 'echo "supply_ohms = $&supply_ohms"']
+
+    # the shifted run ends with the first window, the words were read back in the drawn one
+    lines += ["", "* shifted", f"alter {devices[0]} = $old + 0.05", f"tran 0.2n {rise(MONITOR_WINDOWS[0][1]):g}n uic",
+              "let half = v(vdd)[0]/2"]
+    lines += timed(sides[0], MONITOR_WINDOWS[0][0], "shifted")
+    lines += ["", f"let drop_pct = 100*(1 - ${sides[0]}_period0/{sides[0]}_period)",
               "let side_offset_pct = 200*abs($bl_period0 - $blb_period0)/($bl_period0 + $blb_period0)",
               "if wrong > 0", "  let drop_pct = -100", "  let side_offset_pct = 100", "end",
-              'echo "wrong_bits = $&wrong"', 'echo "drop_bl_pct = $&drop_bl_pct"', 'echo "drop_blb_pct = $&drop_blb_pct"',
-              'echo "drop_pct = $&drop_pct"', 'echo "side_offset_pct = $&side_offset_pct"', ".endc", ".end"]
+              'echo "wrong_bits = $&wrong"', 'echo "drop_pct = $&drop_pct"',
+              'echo "side_offset_pct = $&side_offset_pct"', ".endc", ".end"]
     return lines
 
 
