@@ -61,7 +61,22 @@ Level sensor drawn as strips
    One-off 60 ns runs of copies of that tt deck, timing the BL side with the wiring capacitance of chosen nets removed from the extracted netlist, showed that a shorter done and ready alone made things worse. With both unwired the loop ran at 13.74 ns, because the pulse then ended before the sensor output fell and the one-shot fired again, while the sensor's trip and full nodes unwired gave 11.58 ns. Each side of the sensor's trigger and inverter is now a strip across the column, the trip pMOS as five 1.6 um fingers over the nMOS stack on shared gates, with the BLB side turned half a turn about the n-well tap the two sides share. trip went from 9.7 to 3.3 fF of wiring and lower and foot to under 1 fF, and the column shrank to 387.78 um. The sensitivity bench on the extracted column gives 12.05 ns at tt, 14.58 ns at ss_cold and 9.26 ns at ff_hot (BL side, BLB within 0.4 %), with drops of 6.20, 7.26 and 5.20 %, against 9.77, 11.52 and 7.53 ns on the schematic. The drawn pulse is 0.70 ns against 0.45 ns on the schematic.
 
 Loop gap left after the strips
-   The drawn loop is still 23 % slower than the schematic at tt. The same kind of one-off runs on the column with both strips place the rest in full_a and full_b (8.8 and 7.7 fF, on tracks to the NAND rows), done and ready (7.5 and 8.5 fF, on tracks into the one-shot's complex gate) and PULSEB (16.6 fF). With done and ready unwired the loop now runs at 10.97 ns without firing again, and with full, PULSEB, done and ready all unwired at 10.46 ns, 7 % over the schematic. PULSEB, done and ready unwired without full gives 13.43 ns, as the one-shot fires again, so the sensor's output stage must get faster along with them. Placing the one-shot's nMOS and pMOS rows on either side of the delay strip cut ready from 8.5 to 6.9 fF and left the period at 12.01 ns, and giving m and mb the outer tracks (tried on the column with the delay strip alone) took 5 fF off m with no change in period, so neither was kept. Most of the remaining wiring on these nets is in the stubs and straps at their terminals, since much shorter tracks changed them little. The one-shot's request latch and PULSEB gate need to be drawn as strips of their own, with the sensor's NAND next to the full pins. This is open.
+   The drawn loop is still 23 % slower than the schematic at tt. The same kind of one-off runs on the column with both strips place the rest in full_a and full_b (8.8 and 7.7 fF, on tracks to the NAND rows), done and ready (7.5 and 8.5 fF, on tracks into the one-shot's complex gate) and PULSEB (16.6 fF). With done and ready unwired the loop now runs at 10.97 ns without firing again, and with full, PULSEB, done and ready all unwired at 10.46 ns, 7 % over the schematic. PULSEB, done and ready unwired without full gives 13.43 ns, as the one-shot fires again, so the sensor's output stage must get faster along with them. Placing the one-shot's nMOS and pMOS rows on either side of the delay strip cut ready from 8.5 to 6.9 fF and left the period at 12.01 ns, and giving m and mb the outer tracks (tried on the column with the delay strip alone) took 5 fF off m with no change in period, so neither was kept. Most of the remaining wiring on these nets is in the stubs and straps at their terminals, since much shorter tracks changed them little. The one-shot's request latch and PULSEB gate need to be drawn as strips of their own, with the sensor's NAND next to the full pins, which the next entries do.
+
+PULSEB gate drawn as a strip
+   The complex gate that drives PULSEB now forms one strip, with each pull-up finger of ready and S over the pull-down finger of the same input on one gate, and the TMEN and armed devices in a second island. upper stays on a metal 1 bus above the pMOS and lower and middle in local interconnect, and the PULSEB drains join in metal 1 across the gap. PULSEB went from 16.6 to 10.5 fF of wiring, ready from 8.5 to 5.0 fF and upper from 9.4 to 4.9 fF, and the sensitivity bench on the extracted column gave 11.60 ns at tt, with the column 383.62 um tall.
+
+Request latch drawn as a strip
+   The two NOR gates of the latch form one strip whose pull-up path runs from armed through VDDP to request, with the pull-downs under it on the same gates and the TMEN inverter beside it. The NOR2 pull-ups drawn with done next to armed failed LVS, because netgen keeps the order of series devices, so the order of the cell was kept. With done's pin at the foot of the strip, done's track ran past the PULSEB gate strip and grew to 7.2 fF, and the loop slowed to 11.70 ns. The done and ready pins now sit at the edges of their strips that face the delay strip. armed went from 10.2 to 6.3 fF, request from 8.7 to 1.7 fF and idle from 8.0 to 1.4 fF, and the loop runs at 11.55 ns at tt.
+
+Sensor NAND drawn as a strip
+   The NAND is now one strip of four shared gates in the order full_b, full_a, full_b, full_a, which keeps each input on one top and one bottom nMOS. full_b joins on the left and full_a on the right, on the sides where their tracks leave the sensor strip, and the strip sits on the sensor's top substrate tap. full_a went from 9.2 to 4.1 fF and full_b from 8.1 to 4.5 fF, S from 17.6 to 15.0 fF, and the loop runs at 11.44 ns at tt, with the column 376.51 um tall.
+
+PULSEB on the refill inverter
+   Moving the PULSEB gate strip above the delay strip, next to the refill driver, gave 11.32 ns but raised PULSEB to 14.2 fF, as its track then ran from the delay strip's input to the refill driver's rows, so it was not kept. The refill driver's input inverter (6 and 3 um) is now a third island of the PULSEB gate strip, whose finger heights it shares, and only its output leaves on a track. PULSEB went to 7.3 fF. Placing the latch above the delay strip instead of below the PULSEB gate strip gave 11.35 ns and was not kept either.
+
+Loop gap left after the one-shot strips
+   The sensitivity bench on the extracted column gives 11.31 ns at tt (BLB side, 11.28 ns on BL), 13.64 ns at ss_cold and 8.76 ns at ff_hot, with drops of 6.22, 7.18 and 5.03 %, against 9.77, 11.52 and 7.53 ns on the schematic. The loop is 15.7 % slower than the schematic at tt, and the column is 10.24 x 375.55 um. One-off runs of the tt deck with the wiring of chosen nets removed from the extracted netlist give 10.53 ns with done and ready unwired and 10.31 ns with all the one-shot's and the sensor output's nets unwired, so done (5.2 fF) and ready (4.7 fF) hold most of what remains. Their wiring is spread over couplings of under 1.2 fF each, to armed, upper, the supplies and the tracks beside them, and the tracks between the delay strip and the two one-shot strips are only a few um long. The PULSEB gate strip fills 8.95 um of the 10.24 um pitch, so the delay chain cannot join its rows. Drawing the delay strip turned to share the PULSEB gate strip's well tap, with done and ready in local interconnect, is the next step. This is open.
 
 BL and BLB halves apart in the level sensor
    A cell holding 0 is timed through BL and the first Schmitt trigger, one holding 1 through BLB and the second, and one LIMIT serves both. The sensor's NAND had full_a on the top nMOS of its stack and full_b on the bottom one, so an edge from BLB also had to move the node between the two devices. On the schematic at tt, with a cell on each side of one column and reltol 1e-5 (a one-off diagnostic copy of the sensitivity bench timing five periods a side), BLB ran 0.128 % slower than BL (9.746 against 9.733 ns) with drops for 50 mV of 6.29 and 6.30 %. The NAND pull-down is now two half-width stacks in opposite order (M6na to M6nd, 1.5/0.15 each, in place of two 3/0.15), so each input drives one top and one bottom device. The same run then gives 9.740 and 9.741 ns and a drop of 6.30 % on both sides. At the benches' default reltol of 1e-3 one period scatters by about 0.4 % from the next, so an offset of a few tenths of a percent is below what a bench that times one or two periods resolves.

@@ -406,11 +406,10 @@ proc refill_load {p bl blb} {
     pair pfet {*}$refill(load) [list $bl $p.gate VDDP] [list $blb $p.gate VDDP]
 }
 
-proc refill_driver {p pulseb} {
+# its input inverter is drawn in the PULSEB gate strip
+proc refill_driver {p} {
     global refill
     dev pfet {*}$refill(driver_p) [list $p.gate $p.pulse VDDP]
-    dev pfet {*}$refill(inv_p) [list $p.pulse $pulseb VDDP]
-    dev nfet {*}$refill(inv_n) [list $p.pulse $pulseb VSS]
     dev nfet {*}$refill(driver_n) [list $p.gate $p.pulse VSS]
 }
 
@@ -425,12 +424,6 @@ set ls(nand_n) {1.5 0.15 1}
 set ls(foot) {2 0.15 1}
 set ls(hold) {0.42 0.15 1}
 
-proc level_sensor {p s} {
-    global ls
-    pair pfet {*}$ls(nand_p) [list $s $p.full_a VDDP] [list $s $p.full_b VDDP]
-    pair nfet {*}$ls(nand_n) [list $s $p.full_a $p.stack_a] [list $s $p.full_b $p.stack_b]
-    pair nfet {*}$ls(nand_n) [list $p.stack_a $p.full_b VSS] [list $p.stack_b $p.full_a VSS]
-}
 
 # level sensor trigger and inverter, one side a strip across the column
 # Each side's trip, lower and foot nodes stay in local interconnect, and only the input, the
@@ -664,8 +657,6 @@ set os(idle_p) {0.84 0.15 1}
 set os(idle_n) {0.42 0.15 1}
 set os(request_p) {2 0.15 1}
 set os(request_n) {0.64 0.15 1}
-set os(arm_p) {2 0.15 1}
-set os(arm_n) {0.64 0.15 1}
 set os(hold_p) {2 0.15 1}
 set os(pull_p) {8 0.15 1}
 set os(pull_n) {6 0.15 1}
@@ -676,23 +667,6 @@ set os(slow_n) {0.42 1 1}
 set os(ready_p) {1.68 0.15 1}
 set os(ready_n) {0.84 0.15 1}
 
-proc one_shot {p s tmen pulseb} {
-    global os
-    dev nfet {*}$os(idle_n) [list $p.idle $tmen VSS]
-    pair nfet {*}$os(request_n) [list $p.request $s VSS] [list $p.armed $p.done VSS]
-    pair nfet {*}$os(request_n) [list $p.request $p.idle VSS] [list $p.armed $p.request VSS]
-    dev nfet {*}$os(request_n) [list $p.request $p.armed VSS]
-    pair nfet {*}$os(pull_n) [list $p.middle $s $p.lower] [list $pulseb $tmen $p.lower]
-    dev nfet {*}$os(pull_n) [list $p.middle $p.ready VSS]
-    dev nfet {*}$os(armed_n) [list $p.lower $p.armed VSS]
-    pair pfet {*}$os(pull_p) [list $p.upper $s VDDP] [list $p.upper $p.ready VDDP]
-    dev pfet {*}$os(pull_p) [list $pulseb $p.armed $p.upper]
-    dev pfet {*}$os(hold_p) [list $pulseb $tmen VDDP]
-    pair pfet {*}$os(request_p) [list $p.stack2 $s VDDP] [list $p.stack3 $p.done VDDP]
-    pair pfet {*}$os(request_p) [list $p.stack2b $p.idle $p.stack2] [list $p.armed $p.request $p.stack3]
-    dev pfet {*}$os(request_p) [list $p.request $p.armed $p.stack2b]
-    dev pfet {*}$os(idle_p) [list $p.idle $tmen VDDP]
-}
 
 # one-shot delay chain as one strip of inverters with shared gates
 # The chain sets the refill pulse, and on tracks its inner nets carry more wiring than gate.
@@ -809,6 +783,412 @@ proc chain_draw {stages outputs y0} {
     }
 }
 
+# PULSEB gate and the refill driver's input inverter as one strip, pull-ups over pull-downs
+# The pull-ups and pull-downs of ready and S share their gates, the TMEN and armed devices
+# sit in a second island and the inverter in a third, so PULSEB stays on metal 1 and one
+# metal 2 strap. upper, lower and middle stay in the strip, upper on a metal 1 bus above the
+# pMOS, lower in local interconnect below the nMOS and middle between the rows.
+proc pulse_gate {p s tmen pulseb pulse} {
+    global rows group
+    lappend rows [dict create kind gate group $group well n nets [dict create \
+        s $s tmen $tmen pulseb $pulseb ready $p.ready armed $p.armed pulse $pulse]]
+}
+
+# levels up from the substrate tap at y0, and the three islands from the left
+# The islands are drawn for the sizes below in fingers of a quarter of the pull-up and
+# pull-down widths, so a size change must redraw them.
+proc gate_geom {y0} {
+    global os refill axis
+    set wn [expr {[lindex $os(pull_n) 0] / 4.0}]
+    set wp [expr {[lindex $os(pull_p) 0] / 4.0}]
+    foreach {size fingers} [list $os(hold_p) [list $wp 1] $os(armed_n) [list $wn 2] \
+            $refill(inv_p) [list $wp 3] $refill(inv_n) [list $wn 2]] {
+        if {abs([lindex $size 0] - [lindex $fingers 0] * [lindex $fingers 1]) > 1e-9} {
+            error "PULSEB gate strip drawn for other sizes"
+        }
+    }
+    set g [dict create wn $wn wp $wp bottom_n [expr {$y0 + 0.95}]]
+    dict set g top_n [expr {[dict get $g bottom_n] + $wn}]
+    dict set g low [expr {[dict get $g top_n] + 0.655}]
+    dict set g high [expr {[dict get $g low] + 0.6}]
+    dict set g bottom_p [expr {[dict get $g high] + 0.33}]
+    dict set g top_p [expr {[dict get $g bottom_p] + $wp}]
+    dict set g tap [expr {[dict get $g top_p] + 0.45}]
+    set width [expr {8 * 0.44 + 0.29 + 0.3 + 6 * 0.44 + 0.29 + 0.3 + 3 * 0.44 + 0.29}]
+    set x1 [expr {round(($axis - $width / 2.0) * 200) / 200.0}]
+    dict set g x1 $x1
+    dict set g x2 [expr {$x1 + 8 * 0.44 + 0.29 + 0.3}]
+    dict set g x3 [expr {[dict get $g x2] + 6 * 0.44 + 0.29 + 0.3}]
+    return $g
+}
+
+proc gate_pins {nets y0} {
+    set g [gate_geom $y0]
+    dict with g {}
+    return [list \
+        [list [dict get $nets ready] [contact_x $x1 0.15 2] [expr {$bottom_p + 1.75}]] \
+        [list [dict get $nets tmen] [contact_x $x2 0.15 2] $low] \
+        [list [dict get $nets armed] [contact_x $x2 0.15 4] $high] \
+        [list [dict get $nets s] [contact_x $x1 0.15 6] [expr {$bottom_p + 0.5}]] \
+        [list [dict get $nets pulseb] [contact_x $x2 0.15 3] [expr {$bottom_p + 1.25}]] \
+        [list [dict get $nets pulse] [contact_x $x3 0.15 1] [expr {$bottom_n + 0.75}]]]
+}
+
+proc gate_poly {x y0 y1} {
+    rect poly [expr {$x - 0.075}] $y0 [expr {$x + 0.075}] $y1
+}
+
+proc gate_bar {x0 x1 y} {
+    rect poly [expr {$x0 - 0.075}] [expr {$y - 0.165}] [expr {$x1 + 0.075}] [expr {$y + 0.165}]
+}
+
+proc gate_contact {x y} {
+    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect locali [expr {$x - 0.165}] [expr {$y - 0.125}] [expr {$x + 0.165}] [expr {$y + 0.125}]
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+proc li_line {x y0 y1} {
+    rect locali [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+}
+
+proc m1_line {x y0 y1} {
+    rect metal1 [expr {$x - 0.115}] $y0 [expr {$x + 0.115}] $y1
+}
+
+proc mcon_line {x y0 y1} {
+    rect viali [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+}
+
+proc gate_draw {nets y0} {
+    set g [gate_geom $y0]
+    dict with g {}
+    frame 0 0
+    set tap_li [expr {$tap + 0.335}]
+    set lo0 [expr {$y0 + 0.55}]
+    set lo1 [expr {$y0 + 0.72}]
+    set mid0 [expr {$top_n + 0.19}]
+    set mid1 [expr {$top_n + 0.36}]
+    set bus0 [expr {$top_p + 0.1}]
+    set bus1 [expr {$top_p + 0.33}]
+    set cx1 {}
+    set gx1 {}
+    for {set j 0} {$j <= 8} {incr j} { lappend cx1 [contact_x $x1 0.15 $j] }
+    for {set j 0} {$j < 8} {incr j} { lappend gx1 [gate_x $x1 0.15 $j] }
+    set cx2 {}
+    set gx2 {}
+    for {set j 0} {$j <= 6} {incr j} { lappend cx2 [contact_x $x2 0.15 $j] }
+    for {set j 0} {$j < 6} {incr j} { lappend gx2 [gate_x $x2 0.15 $j] }
+
+    # island of ready and S, each pull-up over the pull-down of its input
+    strip_mos ndiff ndiffc $x1 $bottom_n $wn 0.15 $gx1
+    strip_mos pdiff pdiffc $x1 $bottom_p $wp 0.15 $gx1
+    foreach x $gx1 { gate_poly $x [expr {$bottom_n - 0.13}] [expr {$top_p + 0.13}] }
+    gate_bar [lindex $gx1 0] [lindex $gx1 3] $low
+    gate_bar [lindex $gx1 4] [lindex $gx1 7] $high
+
+    # middle between the rows, lower below, ground to the tap
+    foreach j {0 2 4 6 8} { li_line [lindex $cx1 $j] $top_n $mid1 }
+    rect locali [expr {[lindex $cx1 0] - 0.085}] $mid0 [expr {[lindex $cx1 8] + 0.085}] $mid1
+    foreach j {5 7} { li_line [lindex $cx1 $j] $lo0 $bottom_n }
+    foreach j {1 3} { li_line [lindex $cx1 $j] [expr {$y0 + 0.165}] $bottom_n }
+
+    # island of TMEN and armed, where three armed pull-ups sit over TMEN pull-downs on split gates
+    strip_mos ndiff ndiffc $x2 $bottom_n $wn 0.15 $gx2
+    strip_mos pdiff pdiffc $x2 $bottom_p $wp 0.15 [lrange $gx2 0 4]
+    gate_poly [lindex $gx2 0] [expr {$bottom_n - 0.13}] [expr {$top_p + 0.13}]
+    gate_poly [lindex $gx2 4] [expr {$bottom_n - 0.13}] [expr {$top_p + 0.13}]
+    foreach j {1 2 3} {
+        gate_poly [lindex $gx2 $j] [expr {$bottom_n - 0.13}] [expr {$low + 0.165}]
+        gate_poly [lindex $gx2 $j] [expr {$high - 0.165}] [expr {$top_p + 0.13}]
+    }
+    gate_poly [lindex $gx2 5] [expr {$bottom_n - 0.13}] [expr {$low + 0.165}]
+    gate_bar [lindex $gx2 0] [lindex $gx2 3] $low
+    gate_bar [lindex $gx2 4] [lindex $gx2 5] $low
+    gate_bar [lindex $gx2 1] [lindex $gx2 4] $high
+    foreach j {0 2 4 6} { li_line [lindex $cx2 $j] $lo0 $bottom_n }
+    rect locali [expr {[lindex $cx1 5] - 0.085}] $lo0 [expr {[lindex $cx2 6] + 0.085}] $lo1
+
+    # ground of the armed pull-down on metal 1, over the lower bus
+    set x [lindex $cx2 5]
+    mcon_line $x [expr {$bottom_n + 0.06}] [expr {$top_n - 0.06}]
+    m1_line $x [expr {$y0 + 0.09}] $top_n
+
+    # PULSEB drains, joined across the gap in metal 1
+    foreach j {1 3} {
+        set x [lindex $cx2 $j]
+        mcon_line $x [expr {$bottom_n + 0.06}] [expr {$top_n - 0.06}]
+        mcon_line $x [expr {$bottom_p + 0.06}] [expr {$top_p - 0.30}]
+        m1_line $x $bottom_n [expr {$top_p - 0.24}]
+    }
+    set x [lindex $cx2 5]
+    mcon_line $x [expr {$bottom_p + 0.06}] [expr {$top_p - 0.30}]
+    m1_line $x $bottom_p [expr {$top_p - 0.24}]
+
+    # supply contacts up to the well tap, upper to its bus
+    foreach j {0 2 4 6 8} { li_line [lindex $cx1 $j] $top_p $tap_li }
+    li_line [lindex $cx2 0] $top_p $tap_li
+    set upper [concat [lmap j {1 3 5 7} { lindex $cx1 $j }] [lmap j {2 4} { lindex $cx2 $j }]]
+    foreach x $upper {
+        mcon_line $x [expr {$bottom_p + 0.06}] [expr {$top_p - 0.06}]
+        m1_line $x $bottom_p $bus1
+    }
+    rect metal1 [expr {[lindex $upper 0] - 0.115}] $bus0 [expr {[lindex $upper end] + 0.115}] $bus1
+
+    # input inverter of the refill driver, its gate on PULSEB
+    set cx3 {}
+    set gx3 {}
+    for {set j 0} {$j <= 3} {incr j} { lappend cx3 [contact_x $x3 0.15 $j] }
+    for {set j 0} {$j < 3} {incr j} { lappend gx3 [gate_x $x3 0.15 $j] }
+    strip_mos ndiff ndiffc $x3 $bottom_n $wn 0.15 [lrange $gx3 0 1]
+    strip_mos pdiff pdiffc $x3 $bottom_p $wp 0.15 $gx3
+    foreach j {0 1} { gate_poly [lindex $gx3 $j] [expr {$bottom_n - 0.13}] [expr {$top_p + 0.13}] }
+    gate_poly [lindex $gx3 2] [expr {$high - 0.165}] [expr {$top_p + 0.13}]
+    gate_bar [lindex $gx3 0] [lindex $gx3 2] $high
+    foreach j {0 2} {
+        li_line [lindex $cx3 $j] [expr {$y0 + 0.165}] $bottom_n
+        li_line [lindex $cx3 $j] $top_p $tap_li
+    }
+    set x [lindex $cx3 1]
+    mcon_line $x [expr {$bottom_n + 0.06}] [expr {$top_n - 0.06}]
+    mcon_line $x [expr {$bottom_p + 0.06}] [expr {$top_p - 0.30}]
+    m1_line $x $bottom_n [expr {$top_p - 0.24}]
+    set x [lindex $cx3 3]
+    mcon_line $x [expr {$bottom_p + 0.06}] [expr {$top_p - 0.30}]
+    m1_line $x [expr {$bottom_n + 0.59}] [expr {$top_p - 0.24}]
+    set x [lindex $cx3 2]
+    gate_contact $x $high
+    rect metal1 [expr {$x - 0.115}] [expr {$high - 0.145}] [expr {$x + 0.115}] [expr {$bottom_p + 1.25}]
+
+    # gate contacts, each on metal 1 to its pin
+    set pins [gate_pins $nets $y0]
+    foreach pin $pins pad [list [list [lindex $cx1 2] $low] [list [lindex $cx2 2] $low] \
+            [list [lindex $cx2 4] $high] [list [lindex $cx1 6] $high] {} {}] {
+        lassign $pin net x y
+        if {$pad ne ""} {
+            lassign $pad xp yp
+            gate_contact $xp $yp
+            rect metal1 [expr {$xp - 0.16}] [expr {min($yp, $y) - 0.16}] [expr {$xp + 0.16}] [expr {max($yp, $y) + 0.16}]
+        }
+        via1 $x $y
+        stub $net $y [expr {$x - 0.16}] [expr {$x + 0.16}]
+    }
+    foreach j {1 5} { via1 [lindex $cx2 $j] [expr {$bottom_p + 1.25}] }
+    set x [contact_x $x3 0.15 2]
+    via1 $x [expr {$bottom_p + 1.25}]
+    rect metal2 [expr {[lindex $cx2 1] - 0.16}] [expr {$bottom_p + 1.09}] [expr {$x + 0.16}] [expr {$bottom_p + 1.41}]
+    set x [contact_x $x3 0.15 3]
+    via1 $x [expr {$bottom_n + 0.75}]
+    rect metal2 [expr {[contact_x $x3 0.15 1] - 0.16}] [expr {$bottom_n + 0.59}] [expr {$x + 0.16}] [expr {$bottom_n + 0.91}]
+}
+
+# request latch and TMEN inverter as one strip
+# The pull-ups of both NOR gates form one path from armed through VDDP to request, with
+# their pull-downs under them on the same gates. request stays in local interconnect above
+# the nMOS and reaches the pull-up end in local interconnect, armed crosses the gap in metal
+# 1, and idle runs in local interconnect from the inverter on the left.
+proc request_latch {p s tmen} {
+    global rows group
+    lappend rows [dict create kind latch group $group well n nets [dict create \
+        s $s tmen $tmen done $p.done armed $p.armed]]
+}
+
+proc latch_geom {y0} {
+    global os axis
+    set g [dict create bottom_n [expr {$y0 + 0.8}]]
+    dict set g top_n [expr {[dict get $g bottom_n] + [lindex $os(request_n) 0]}]
+    dict set g bus [expr {[dict get $g top_n] + 0.275}]
+    dict set g low [expr {[dict get $g top_n] + 0.695}]
+    dict set g high [expr {[dict get $g low] + 0.55}]
+    dict set g top [expr {[dict get $g high] + 0.55}]
+    dict set g bottom_p [expr {[dict get $g top] + 0.36}]
+    dict set g top_p [expr {[dict get $g bottom_p] + [lindex $os(request_p) 0]}]
+    dict set g tap [expr {[dict get $g top_p] + 0.35}]
+    set x1 [expr {round(($axis - 1.245) * 200) / 200.0}]
+    dict set g x1 $x1
+    dict set g x2 [expr {$x1 - 1.34}]
+    return $g
+}
+
+proc latch_pins {nets y0} {
+    set g [latch_geom $y0]
+    dict with g {}
+    return [list \
+        [list [dict get $nets done] [gate_x $x1 0.15 1] [expr {$bottom_p + 1.6}]] \
+        [list [dict get $nets s] [gate_x $x1 0.15 2] [expr {$bottom_p + 0.4}]] \
+        [list [dict get $nets tmen] [contact_x $x2 0.15 0] [expr {$y0 + 0.71}]] \
+        [list [dict get $nets armed] [contact_x $x1 0.15 0] [expr {$bottom_p + 1.0}]]]
+}
+
+# poly contact 0.27 wide, to clear the gates beside it
+proc narrow_contact {x y} {
+    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+}
+
+proc latch_draw {nets y0} {
+    global os
+    set g [latch_geom $y0]
+    dict with g {}
+    frame 0 0
+    set tap_li [expr {$tap + 0.335}]
+    set cx {}
+    set gx {}
+    for {set j 0} {$j <= 5} {incr j} { lappend cx [contact_x $x1 0.15 $j] }
+    for {set j 0} {$j < 5} {incr j} { lappend gx [gate_x $x1 0.15 $j] }
+
+    # gates request, done, S, idle and armed from the left, pull-downs under pull-ups
+    set wn [lindex $os(request_n) 0]
+    set wp [lindex $os(request_p) 0]
+    strip_mos ndiff ndiffc $x1 $bottom_n $wn 0.15 $gx
+    strip_mos pdiff pdiffc $x1 $bottom_p $wp 0.15 $gx
+    foreach x $gx { gate_poly $x [expr {$bottom_n - 0.13}] [expr {$top_p + 0.13}] }
+    foreach j {0 2 4} { li_line [lindex $cx $j] [expr {$y0 + 0.165}] $bottom_n }
+    li_line [lindex $cx 2] $top_p $tap_li
+
+    # request above the nMOS, up to the pull-up end and over to its gate in the NOR2
+    foreach j {3 5} { li_line [lindex $cx $j] $top_n $bus }
+    li_line [lindex $cx 5] $bus $bottom_p
+    rect locali [expr {[lindex $gx 0] - 0.085}] [expr {$bus - 0.085}] [expr {[lindex $cx 5] + 0.085}] [expr {$bus + 0.085}]
+    set y [expr {$top_n + 0.3}]
+    set x [lindex $gx 0]
+    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+
+    # armed across the gap, and on poly past the request end to its gate contact
+    set x [lindex $cx 1]
+    mcon_line $x [expr {$bottom_n + 0.06}] [expr {$top_n - 0.06}]
+    m1_line $x $bottom_n [expr {$low + 0.115}]
+    set x [lindex $cx 0]
+    mcon_line $x [expr {$bottom_p + 0.06}] [expr {$top_p - 0.06}]
+    m1_line $x [expr {$low - 0.115}] $top_p
+    set xa [expr {[lindex $cx 5] + 0.45}]
+    rect poly [expr {[lindex $gx 4] - 0.075}] [expr {$low - 0.1}] $xa [expr {$low + 0.1}]
+    gate_contact $xa $low
+    rect poly [expr {$xa - 0.165}] [expr {$low - 0.165}] [expr {$xa + 0.165}] [expr {$low + 0.165}]
+    rect metal1 [expr {[lindex $cx 0] - 0.115}] [expr {$low - 0.115}] [expr {$xa + 0.16}] [expr {$low + 0.115}]
+    rect metal1 [expr {$xa - 0.16}] [expr {$low - 0.16}] [expr {$xa + 0.16}] [expr {$low + 0.16}]
+
+    # done and S go up over the pMOS, idle comes in from the left
+    narrow_contact [lindex $gx 1] $high
+    narrow_contact [lindex $gx 2] $top
+    narrow_contact [lindex $gx 3] $low
+
+    # TMEN inverter to idle, its gate contact left of the gate
+    lassign $os(idle_n) wi
+    lassign $os(idle_p) wq
+    set gt [gate_x $x2 0.15 0]
+    set c0 [contact_x $x2 0.15 0]
+    set c1 [contact_x $x2 0.15 1]
+    strip_mos ndiff ndiffc $x2 [expr {$top_n - $wi}] $wi 0.15 [list $gt]
+    strip_mos pdiff pdiffc $x2 $bottom_p $wq 0.15 [list $gt]
+    gate_poly $gt [expr {$top_n - $wi - 0.13}] [expr {$bottom_p + $wq + 0.13}]
+    rect poly [expr {$c0 - 0.165}] [expr {$high - 0.165}] $gt [expr {$high + 0.165}]
+    gate_contact $c0 $high
+    li_line $c0 [expr {$y0 + 0.165}] [expr {$top_n - $wi}]
+    li_line $c0 [expr {$bottom_p + $wq}] $tap_li
+    li_line $c1 $top_n $bottom_p
+    rect locali [expr {$c1 - 0.085}] [expr {$low - 0.085}] [expr {[lindex $gx 3] + 0.085}] [expr {$low + 0.085}]
+
+    # pins, each on metal 1 from its contact
+    foreach pin [latch_pins $nets $y0] from [list $high $top $high {}] {
+        lassign $pin net x y
+        if {$from ne ""} {
+            if {$net ne [dict get $nets tmen]} {
+                rect viali [expr {$x - 0.085}] [expr {$from - 0.085}] [expr {$x + 0.085}] [expr {$from + 0.085}]
+            }
+            rect metal1 [expr {$x - 0.115}] [expr {min($from, $y) - 0.145}] [expr {$x + 0.115}] [expr {max($from, $y) + 0.145}]
+        }
+        via1 $x $y
+        stub $net $y [expr {$x - 0.16}] [expr {$x + 0.16}]
+    }
+}
+
+# level sensor NAND as one strip of four shared gates
+# The two stacks and the two pull-ups line up as full_b, full_a, full_b, full_a, so each
+# input drives one top and one bottom nMOS as in the cell. full_b joins on the left and
+# full_a on the right, on the sides of their tracks, and S joins in metal 1 in the gap.
+proc level_sensor {p s} {
+    global rows group
+    lappend rows [dict create kind nand group $group well n nets [dict create \
+        s $s full_a $p.full_a full_b $p.full_b]]
+}
+
+proc nand_geom {y0} {
+    global ls axis
+    set g [dict create bottom_n [expr {$y0 + 0.8}]]
+    dict set g top_n [expr {[dict get $g bottom_n] + [lindex $ls(nand_n) 0]}]
+    dict set g low [expr {[dict get $g top_n] + 0.36}]
+    dict set g high [expr {[dict get $g low] + 0.55}]
+    dict set g bottom_p [expr {[dict get $g high] + 0.36}]
+    dict set g top_p [expr {[dict get $g bottom_p] + [lindex $ls(nand_p) 0] / 2.0}]
+    dict set g tap [expr {[dict get $g top_p] + 0.35}]
+    dict set g x1 [expr {round(($axis - 1.025) * 200) / 200.0}]
+    return $g
+}
+
+proc nand_pins {nets y0} {
+    set g [nand_geom $y0]
+    dict with g {}
+    return [list \
+        [list [dict get $nets full_b] [expr {[contact_x $x1 0.15 0] - 0.4}] $low] \
+        [list [dict get $nets full_a] [expr {[contact_x $x1 0.15 4] + 0.4}] $high] \
+        [list [dict get $nets s] [contact_x $x1 0.15 1] [expr {$bottom_p + 1.0}]]]
+}
+
+proc nand_draw {nets y0} {
+    global ls
+    set g [nand_geom $y0]
+    dict with g {}
+    frame 0 0
+    set tap_li [expr {$tap + 0.335}]
+    set cx {}
+    set gx {}
+    for {set j 0} {$j <= 4} {incr j} { lappend cx [contact_x $x1 0.15 $j] }
+    for {set j 0} {$j < 4} {incr j} { lappend gx [gate_x $x1 0.15 $j] }
+    strip_mos ndiff ndiffc $x1 $bottom_n [expr {$top_n - $bottom_n}] 0.15 $gx
+    strip_mos pdiff pdiffc $x1 $bottom_p [expr {$top_p - $bottom_p}] 0.15 $gx
+    foreach x $gx { gate_poly $x [expr {$bottom_n - 0.13}] [expr {$top_p + 0.13}] }
+
+    # supplies to the taps
+    foreach j {0 4} { li_line [lindex $cx $j] [expr {$y0 + 0.165}] $bottom_n }
+    foreach j {0 2 4} { li_line [lindex $cx $j] $top_p $tap_li }
+
+    # S from the middle of the stacks and both pull-up drains
+    set ys [expr {($low + $high) / 2.0}]
+    set x [lindex $cx 2]
+    mcon_line $x [expr {$bottom_n + 0.06}] [expr {$top_n - 0.06}]
+    m1_line $x $bottom_n [expr {$ys + 0.115}]
+    foreach j {1 3} {
+        set x [lindex $cx $j]
+        mcon_line $x [expr {$bottom_p + 0.06}] [expr {$top_p - 0.06}]
+        m1_line $x [expr {$ys - 0.115}] $top_p
+    }
+    rect metal1 [expr {[lindex $cx 1] - 0.115}] [expr {$ys - 0.115}] [expr {[lindex $cx 3] + 0.115}] [expr {$ys + 0.115}]
+
+    # inputs, full_b on the low contacts and full_a on the high ones
+    foreach {net y first} [list full_b $low 0 full_a $high 1] {
+        narrow_contact [lindex $gx $first] $y
+        narrow_contact [lindex $gx [expr {$first + 2}]] $y
+    }
+    lassign [nand_pins $nets $y0] pin_b pin_a pin_s
+    set xb [lindex $pin_b 1]
+    set xa [lindex $pin_a 1]
+    rect locali [expr {$xb - 0.085}] [expr {$low - 0.085}] [expr {[lindex $gx 2] + 0.085}] [expr {$low + 0.085}]
+    rect locali [expr {[lindex $gx 1] - 0.085}] [expr {$high - 0.085}] [expr {$xa + 0.085}] [expr {$high + 0.085}]
+
+    foreach pin [list $pin_b $pin_a $pin_s] {
+        lassign $pin net x y
+        if {$net ne [dict get $nets s]} {
+            rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        }
+        via1 $x $y
+        stub $net $y [expr {$x - 0.16}] [expr {$x + 0.16}]
+    }
+}
+
 # toggle flip-flop, master side left and slave side right
 set tff(clock_p) {0.84 0.15 1}
 set tff(clock_n) {0.42 0.15 1}
@@ -849,9 +1229,10 @@ set groups {
     {{monitor_switches xmc menc mencb m mb}}
     {{monitor_caps xmc}}
     {{refill_load xrf m mb}}
-    {{refill_driver xrf pulseb}}
+    {{refill_driver xrf}}
     {{delay_chain xos pulseb}}
-    {{one_shot xos s ten pulseb}}
+    {{pulse_gate xos s ten pulseb xrf.pulse}}
+    {{request_latch xos s ten}}
     {{level_sensor xls s}}
     {{sensor_strip xls m mb ten}}
     {{tff xd0 s ten m0}}
@@ -1063,14 +1444,22 @@ proc place_and_route {} {
             }
 
             # a strip brings its own taps and ends in the n-well
-            if {[dict get $row kind] eq "chain"} {
+            if {[dict get $row kind] in {chain gate latch nand}} {
                 if {$well eq "p"} {
                     close_run
                     set y [expr {$y + 0.6}]
                 }
-                set well n
-                tap_row
-                set g [chain_geom [dict get $row stages] $tap_y]
+                # a strip on the substrate tap that ends the strip below shares it
+                if {$well ne "n" || ![llength $placed] || [dict get [lindex $placed end] kind] ne "tap"} {
+                    set well n
+                    tap_row
+                }
+                switch [dict get $row kind] {
+                    chain { set g [chain_geom [dict get $row stages] $tap_y] }
+                    gate { set g [gate_geom $tap_y] }
+                    latch { set g [latch_geom $tap_y] }
+                    nand { set g [nand_geom $tap_y] }
+                }
                 dict set row y0 $tap_y
                 lappend placed $row
                 set tap_y [dict get $g tap]
@@ -1125,6 +1514,12 @@ proc place_and_route {} {
             }
             if {[dict get $row kind] eq "chain"} {
                 foreach pin [chain_pins [dict get $row stages] [dict get $row outputs] $y0] {
+                    lappend terminals [list [lindex $pin 0] [lindex $pin 2]]
+                }
+                continue
+            }
+            if {[dict get $row kind] in {gate latch nand}} {
+                foreach pin [[dict get $row kind]_pins [dict get $row nets] $y0] {
                     lappend terminals [list [lindex $pin 0] [lindex $pin 2]]
                 }
                 continue
@@ -1376,6 +1771,9 @@ foreach items $drawn {
 foreach row $placed {
     if {[dict get $row kind] eq "chain"} {
         chain_draw [dict get $row stages] [dict get $row outputs] [dict get $row y0]
+    }
+    if {[dict get $row kind] in {gate latch nand}} {
+        [dict get $row kind]_draw [dict get $row nets] [dict get $row y0]
     }
     if {[dict get $row kind] eq "sensor"} {
         sensor_draw [dict get $row prefix] [dict get $row inputs] [dict get $row en] [dict get $row y0]
