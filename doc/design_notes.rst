@@ -73,10 +73,13 @@ Sensor NAND drawn as a strip
    The NAND is now one strip of four shared gates in the order full_b, full_a, full_b, full_a, which keeps each input on one top and one bottom nMOS. full_b joins on the left and full_a on the right, on the sides where their tracks leave the sensor strip, and the strip sits on the sensor's top substrate tap. full_a went from 9.2 to 4.1 fF and full_b from 8.1 to 4.5 fF, S from 17.6 to 15.0 fF, and the loop runs at 11.44 ns at tt, with the column 376.51 um tall.
 
 PULSEB on the refill inverter
-   Moving the PULSEB gate strip above the delay strip, next to the refill driver, gave 11.32 ns but raised PULSEB to 14.2 fF, as its track then ran from the delay strip's input to the refill driver's rows, so it was not kept. The refill driver's input inverter (6 and 3 um) is now a third island of the PULSEB gate strip, whose finger heights it shares, and only its output leaves on a track. PULSEB went to 7.3 fF. Placing the latch above the delay strip instead of below the PULSEB gate strip gave 11.35 ns and was not kept either.
+   Moving the PULSEB gate strip above the delay strip, next to the refill driver, gave 11.32 ns but raised PULSEB to 14.2 fF, as its track then ran from the delay strip's input to the refill driver's rows, so it was not kept. The refill driver's input inverter (6 and 3 um) is now a third island of the PULSEB gate strip, whose finger heights it shares, and only its output leaves on a track. PULSEB went to 7.3 fF and the loop runs at 11.31 ns at tt. Placing the latch above the delay strip instead of below the PULSEB gate strip gave 11.35 ns and was not kept either.
+
+Delay strip turned onto the PULSEB gate strip
+   With the delay strip above the PULSEB gate strip and the latch below it, done ran past the whole gate strip to the latch. The delay strip is now turned half a turn onto the gate strip's n-well tap, so ready leaves next to that strip, and the latch sits on the delay strip's substrate tap with done taken from its nMOS drain. done went from 5.2 to 3.4 fF, while ready stayed near 5 fF and PULSEB rose from 7.3 to 8.8 fF, and the loop runs at 11.21 ns at tt against 11.31 ns before, with the column 372.87 um tall.
 
 Loop gap left after the one-shot strips
-   The sensitivity bench on the extracted column gives 11.31 ns at tt (BLB side, 11.28 ns on BL), 13.64 ns at ss_cold and 8.76 ns at ff_hot, with drops of 6.22, 7.18 and 5.03 %, against 9.77, 11.52 and 7.53 ns on the schematic. The loop is 15.7 % slower than the schematic at tt, and the column is 10.24 x 375.55 um. One-off runs of the tt deck with the wiring of chosen nets removed from the extracted netlist give 10.53 ns with done and ready unwired and 10.31 ns with all the one-shot's and the sensor output's nets unwired, so done (5.2 fF) and ready (4.7 fF) hold most of what remains. Their wiring is spread over couplings of under 1.2 fF each, to armed, upper, the supplies and the tracks beside them, and the tracks between the delay strip and the two one-shot strips are only a few um long. The PULSEB gate strip fills 8.95 um of the 10.24 um pitch, so the delay chain cannot join its rows. Drawing the delay strip turned to share the PULSEB gate strip's well tap, with done and ready in local interconnect, is the next step. This is open.
+   The sensitivity bench on the extracted column gives 11.21 ns at tt (BLB side, 11.20 ns on BL), 13.47 ns at ss_cold and 8.66 ns at ff_hot, with drops of 6.33, 7.44 and 5.37 %, against 9.77, 11.52 and 7.53 ns on the schematic. The loop is 14.8 % slower than the schematic at tt, and the column is 10.24 x 372.87 um. One-off runs of the tt deck with the wiring of chosen nets removed from the extracted netlist of the drawing before the delay strip was turned gave 10.53 ns with done and ready unwired and 10.31 ns with all the one-shot's and the sensor output's nets unwired, so done and ready hold most of what remains. Their wiring is now spread over couplings of about 1 fF each or less, ready to PULSEB, upper and the supplies and done to the supplies, S and TMEN, and their tracks are only a few um long. The PULSEB gate strip fills 8.95 um of the 10.24 um pitch, so the delay chain cannot join its rows. Taking ready's gate contact to the left edge of the gate strip, beside one upper finger instead of between two, left the period at 11.21 ns and was not kept. Where ready picks up its 1.0 fF to PULSEB is the next thing to find. This is open.
 
 BL and BLB halves apart in the level sensor
    A cell holding 0 is timed through BL and the first Schmitt trigger, one holding 1 through BLB and the second, and one LIMIT serves both. The sensor's NAND had full_a on the top nMOS of its stack and full_b on the bottom one, so an edge from BLB also had to move the node between the two devices. On the schematic at tt, with a cell on each side of one column and reltol 1e-5 (a one-off diagnostic copy of the sensitivity bench timing five periods a side), BLB ran 0.128 % slower than BL (9.746 against 9.733 ns) with drops for 50 mV of 6.29 and 6.30 %. The NAND pull-down is now two half-width stacks in opposite order (M6na to M6nd, 1.5/0.15 each, in place of two 3/0.15), so each input drives one top and one bottom device. The same run then gives 9.740 and 9.741 ns and a drop of 6.30 % on both sides. At the benches' default reltol of 1e-3 one period scatters by about 0.4 % from the next, so an offset of a few tenths of a percent is below what a bench that times one or two periods resolves.

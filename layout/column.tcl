@@ -667,14 +667,15 @@ set os(slow_n) {0.42 1 1}
 set os(ready_p) {1.68 0.15 1}
 set os(ready_n) {0.84 0.15 1}
 
-
 # one-shot delay chain as one strip of inverters with shared gates
 # The chain sets the refill pulse, and on tracks its inner nets carry more wiring than gate.
 # Each stage has its nMOS below its pMOS on one poly gate and the stages join in local
-# interconnect, so only PULSEB, done and ready reach tracks.
+# interconnect, so only PULSEB, done and ready reach tracks. The strip is turned half a turn
+# onto the n-well tap of the PULSEB gate strip, so ready leaves next to that strip and done,
+# from its nMOS drain, next to the latch above.
 proc delay_chain {p pulseb} {
     global rows group os
-    lappend rows [dict create kind chain group $group well n outputs [list $p.done $p.ready] stages [list \
+    lappend rows [dict create kind chain group $group well n outputs [list $p.done $p.ready] low [list $p.done] stages [list \
         [list $pulseb $p.delay1 $os(delay_n) $os(delay_p)] \
         [list $p.delay1 $p.delay2 $os(delay_n) $os(delay_p)] \
         [list $p.delay2 $p.done $os(slow_n) $os(delay_p)] \
@@ -709,14 +710,22 @@ proc chain_geom {stages y0} {
 }
 
 # nets that leave the strip, as {net x y}
-proc chain_pins {stages outputs y0} {
+# outputs in low leave from their nMOS drain, the rest from their pMOS drain
+proc chain_pins {stages outputs low y0} {
     set g [chain_geom $stages $y0]
     set first [lindex $stages 0]
     set gate [lindex [dict get $g gates] 0]
     set pins [list [list [lindex $first 0] [expr {$gate - [lindex $first 3 1] / 2.0 - 0.145}] [dict get $g contact_y]]]
     set k 0
+    set kn 0
     foreach stage $stages gate [dict get $g gates] {
         if {[lindex $stage 1] ni $outputs} continue
+        if {[lindex $stage 1] in $low} {
+            set x [expr {$gate + [lindex $stage 2 1] / 2.0 + 0.145}]
+            lappend pins [list [lindex $stage 1] $x [expr {[dict get $g top_n] - 0.21 - 0.46 * $kn}]]
+            incr kn
+            continue
+        }
         set x [expr {$gate + [lindex $stage 3 1] / 2.0 + 0.145}]
         lappend pins [list [lindex $stage 1] $x [expr {[dict get $g bottom_p] + 0.42 + 0.58 * $k}]]
         incr k
@@ -724,8 +733,19 @@ proc chain_pins {stages outputs y0} {
     return $pins
 }
 
-proc chain_draw {stages outputs y0} {
-    set g [chain_geom $stages $y0]
+# pins of a chain turned half a turn about base, as {net x y}
+proc chain_abs_pins {stages outputs low base} {
+    global pitch
+    return [lmap pin [chain_pins $stages $outputs $low 0] {
+        lassign $pin net x y
+        list $net [expr {$pitch - $x}] [expr {$base - $y}]
+    }]
+}
+
+proc chain_draw {stages outputs low base} {
+    set g [chain_geom $stages 0]
+    set y0 0
+    frame 1 $base
     set top_n [dict get $g top_n]
     set bottom_p [dict get $g bottom_p]
     set yc [dict get $g contact_y]
@@ -738,23 +758,23 @@ proc chain_draw {stages outputs y0} {
         lassign $p wp lp
         set low_n [expr {$top_n - $wn}]
         set top_p [expr {$bottom_p + $wp}]
-        rect ndiff [expr {$gate - $ln / 2.0 - 0.29}] $low_n [expr {$gate + $ln / 2.0 + 0.29}] $top_n
-        rect pdiff [expr {$gate - $lp / 2.0 - 0.29}] $bottom_p [expr {$gate + $lp / 2.0 + 0.29}] $top_p
+        frect ndiff [expr {$gate - $ln / 2.0 - 0.29}] $low_n [expr {$gate + $ln / 2.0 + 0.29}] $top_n
+        frect pdiff [expr {$gate - $lp / 2.0 - 0.29}] $bottom_p [expr {$gate + $lp / 2.0 + 0.29}] $top_p
 
         # a long nMOS gate stays wide up to the contact
-        rect poly [expr {$gate - $ln / 2.0}] [expr {$low_n - 0.13}] [expr {$gate + $ln / 2.0}] \
+        frect poly [expr {$gate - $ln / 2.0}] [expr {$low_n - 0.13}] [expr {$gate + $ln / 2.0}] \
             [expr {$ln > $lp ? $yc + 0.165 : $top_n + 0.13}]
-        rect poly [expr {$gate - $lp / 2.0}] $top_n [expr {$gate + $lp / 2.0}] [expr {$top_p + 0.13}]
+        frect poly [expr {$gate - $lp / 2.0}] $top_n [expr {$gate + $lp / 2.0}] [expr {$top_p + 0.13}]
         set xs [expr {$gate - $lp / 2.0 - 0.145}]
-        rect poly [expr {$xs - 0.165}] [expr {$yc - 0.165}] $gate [expr {$yc + 0.165}]
-        rect pc [expr {$xs - 0.085}] [expr {$yc - 0.085}] [expr {$xs + 0.085}] [expr {$yc + 0.085}]
-        rect locali [expr {$xs - 0.165}] [expr {$yc - 0.125}] [expr {$xs + 0.165}] [expr {$yc + 0.125}]
+        frect poly [expr {$xs - 0.165}] [expr {$yc - 0.165}] $gate [expr {$yc + 0.165}]
+        frect pc [expr {$xs - 0.085}] [expr {$yc - 0.085}] [expr {$xs + 0.085}] [expr {$yc + 0.085}]
+        frect locali [expr {$xs - 0.165}] [expr {$yc - 0.125}] [expr {$xs + 0.165}] [expr {$yc + 0.125}]
 
         foreach {contact lo hi l} [list ndiffc $low_n $top_n $ln pdiffc $bottom_p $top_p $lp] {
             foreach side {-1 1} {
                 set xc [expr {$gate + $side * ($l / 2.0 + 0.145)}]
-                rect $contact [expr {$xc - 0.085}] [expr {$lo + 0.06}] [expr {$xc + 0.085}] [expr {$hi - 0.06}]
-                rect locali [expr {$xc - 0.085}] [expr {$lo - 0.02}] [expr {$xc + 0.085}] [expr {$hi + 0.02}]
+                frect $contact [expr {$xc - 0.085}] [expr {$lo + 0.06}] [expr {$xc + 0.085}] [expr {$hi - 0.06}]
+                frect locali [expr {$xc - 0.085}] [expr {$lo - 0.02}] [expr {$xc + 0.085}] [expr {$hi + 0.02}]
             }
         }
 
@@ -762,24 +782,24 @@ proc chain_draw {stages outputs y0} {
         set source_n [expr {$gate - $ln / 2.0 - 0.145}]
         set drain_n [expr {$gate + $ln / 2.0 + 0.145}]
         set drain_p [expr {$gate + $lp / 2.0 + 0.145}]
-        rect locali [expr {$source_n - 0.085}] [expr {$y0 + 0.165}] [expr {$source_n + 0.085}] $low_n
-        rect locali [expr {$xs - 0.085}] $top_p [expr {$xs + 0.085}] [expr {$tap + 0.335}]
-        rect locali [expr {$drain_n - 0.085}] $top_n [expr {$drain_n + 0.085}] [expr {$yc + 0.125}]
-        rect locali [expr {$drain_p - 0.085}] [expr {$yc - 0.125}] [expr {$drain_p + 0.085}] $bottom_p
+        frect locali [expr {$source_n - 0.085}] [expr {$y0 + 0.165}] [expr {$source_n + 0.085}] $low_n
+        frect locali [expr {$xs - 0.085}] $top_p [expr {$xs + 0.085}] [expr {$tap + 0.335}]
+        frect locali [expr {$drain_n - 0.085}] $top_n [expr {$drain_n + 0.085}] [expr {$yc + 0.125}]
+        frect locali [expr {$drain_p - 0.085}] [expr {$yc - 0.125}] [expr {$drain_p + 0.085}] $bottom_p
         if {$previous ne ""} {
-            rect locali $previous [expr {$yc - 0.125}] [expr {$xs + 0.165}] [expr {$yc + 0.125}]
+            frect locali $previous [expr {$yc - 0.125}] [expr {$xs + 0.165}] [expr {$yc + 0.125}]
         }
         set previous [expr {min($drain_n, $drain_p) - 0.085}]
         if {[incr k] == [llength $stages]} {
-            rect locali $previous [expr {$yc - 0.125}] [expr {max($drain_n, $drain_p) + 0.085}] [expr {$yc + 0.125}]
+            frect locali $previous [expr {$yc - 0.125}] [expr {max($drain_n, $drain_p) + 0.085}] [expr {$yc + 0.125}]
         }
     }
 
-    foreach pin [chain_pins $stages $outputs $y0] {
+    foreach pin [chain_pins $stages $outputs $low 0] {
         lassign $pin net x y
-        rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-        via1 $x $y
-        stub $net $y [expr {$x - 0.16}] [expr {$x + 0.16}]
+        frect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        via1 [fx $x] [fy $y]
+        stub $net [fy $y] [expr {[fx $x] - 0.16}] [expr {[fx $x] + 0.16}]
     }
 }
 
@@ -968,7 +988,7 @@ proc gate_draw {nets y0} {
         if {$pad ne ""} {
             lassign $pad xp yp
             gate_contact $xp $yp
-            rect metal1 [expr {$xp - 0.16}] [expr {min($yp, $y) - 0.16}] [expr {$xp + 0.16}] [expr {max($yp, $y) + 0.16}]
+            frect metal1 [expr {$xp - 0.16}] [expr {min($yp, $y) - 0.16}] [expr {$xp + 0.16}] [expr {max($yp, $y) + 0.16}]
         }
         via1 $x $y
         stub $net $y [expr {$x - 0.16}] [expr {$x + 0.16}]
@@ -1014,7 +1034,7 @@ proc latch_pins {nets y0} {
     set g [latch_geom $y0]
     dict with g {}
     return [list \
-        [list [dict get $nets done] [gate_x $x1 0.15 1] [expr {$bottom_p + 1.6}]] \
+        [list [dict get $nets done] [expr {[contact_x $x1 0.15 0] - 0.45}] [expr {$top_n - 0.27}]] \
         [list [dict get $nets s] [gate_x $x1 0.15 2] [expr {$bottom_p + 0.4}]] \
         [list [dict get $nets tmen] [contact_x $x2 0.15 0] [expr {$y0 + 0.71}]] \
         [list [dict get $nets armed] [contact_x $x1 0.15 0] [expr {$bottom_p + 1.0}]]]
@@ -1071,8 +1091,9 @@ proc latch_draw {nets y0} {
     rect metal1 [expr {[lindex $cx 0] - 0.115}] [expr {$low - 0.115}] [expr {$xa + 0.16}] [expr {$low + 0.115}]
     rect metal1 [expr {$xa - 0.16}] [expr {$low - 0.16}] [expr {$xa + 0.16}] [expr {$low + 0.16}]
 
-    # done and S go up over the pMOS, idle comes in from the left
+    # done leaves to the left, S goes up over the pMOS, idle comes in from the left
     narrow_contact [lindex $gx 1] $high
+    rect locali [expr {[contact_x $x1 0.15 0] - 0.535}] [expr {$high - 0.085}] [expr {[lindex $gx 1] + 0.085}] [expr {$high + 0.085}]
     narrow_contact [lindex $gx 2] $top
     narrow_contact [lindex $gx 3] $low
 
@@ -1097,9 +1118,9 @@ proc latch_draw {nets y0} {
         lassign $pin net x y
         if {$from ne ""} {
             if {$net ne [dict get $nets tmen]} {
-                rect viali [expr {$x - 0.085}] [expr {$from - 0.085}] [expr {$x + 0.085}] [expr {$from + 0.085}]
+                frect viali [expr {$x - 0.085}] [expr {$from - 0.085}] [expr {$x + 0.085}] [expr {$from + 0.085}]
             }
-            rect metal1 [expr {$x - 0.115}] [expr {min($from, $y) - 0.145}] [expr {$x + 0.115}] [expr {max($from, $y) + 0.145}]
+            frect metal1 [expr {$x - 0.115}] [expr {min($from, $y) - 0.145}] [expr {$x + 0.115}] [expr {max($from, $y) + 0.145}]
         }
         via1 $x $y
         stub $net $y [expr {$x - 0.16}] [expr {$x + 0.16}]
@@ -1182,7 +1203,7 @@ proc nand_draw {nets y0} {
     foreach pin [list $pin_b $pin_a $pin_s] {
         lassign $pin net x y
         if {$net ne [dict get $nets s]} {
-            rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+            frect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
         }
         via1 $x $y
         stub $net $y [expr {$x - 0.16}] [expr {$x + 0.16}]
@@ -1230,9 +1251,9 @@ set groups {
     {{monitor_caps xmc}}
     {{refill_load xrf m mb}}
     {{refill_driver xrf}}
+    {{request_latch xos s ten}}
     {{delay_chain xos pulseb}}
     {{pulse_gate xos s ten pulseb xrf.pulse}}
-    {{request_latch xos s ten}}
     {{level_sensor xls s}}
     {{sensor_strip xls m mb ten}}
     {{tff xd0 s ten m0}}
@@ -1443,8 +1464,26 @@ proc place_and_route {} {
                 continue
             }
 
+            # the delay strip is turned half a turn onto the n-well tap of the strip below
+            if {[dict get $row kind] eq "chain"} {
+                if {$well ne "p" || [dict get [lindex $placed end] kind] ne "tap"} {
+                    error "delay strip needs an n-well tap below it"
+                }
+                set g [chain_geom [dict get $row stages] 0]
+                set base [expr {$tap_y + [dict get $g tap] + 0.5}]
+                dict set row y0 $base
+                lappend placed $row
+                lappend runs [list p $run_start [expr {$base - [dict get $g bottom_p]}]]
+                set tap_y [expr {$base - 0.5}]
+                lappend placed [dict create kind tap well n y0 $tap_y]
+                set well n
+                set reach $tap_y
+                set y [expr {$tap_y + 0.64}]
+                continue
+            }
+
             # a strip brings its own taps and ends in the n-well
-            if {[dict get $row kind] in {chain gate latch nand}} {
+            if {[dict get $row kind] in {gate latch nand}} {
                 if {$well eq "p"} {
                     close_run
                     set y [expr {$y + 0.6}]
@@ -1455,7 +1494,6 @@ proc place_and_route {} {
                     tap_row
                 }
                 switch [dict get $row kind] {
-                    chain { set g [chain_geom [dict get $row stages] $tap_y] }
                     gate { set g [gate_geom $tap_y] }
                     latch { set g [latch_geom $tap_y] }
                     nand { set g [nand_geom $tap_y] }
@@ -1513,7 +1551,7 @@ proc place_and_route {} {
                 continue
             }
             if {[dict get $row kind] eq "chain"} {
-                foreach pin [chain_pins [dict get $row stages] [dict get $row outputs] $y0] {
+                foreach pin [chain_abs_pins [dict get $row stages] [dict get $row outputs] [dict get $row low] $y0] {
                     lappend terminals [list [lindex $pin 0] [lindex $pin 2]]
                 }
                 continue
@@ -1770,7 +1808,7 @@ foreach items $drawn {
 }
 foreach row $placed {
     if {[dict get $row kind] eq "chain"} {
-        chain_draw [dict get $row stages] [dict get $row outputs] [dict get $row y0]
+        chain_draw [dict get $row stages] [dict get $row outputs] [dict get $row low] [dict get $row y0]
     }
     if {[dict get $row kind] in {gate latch nand}} {
         [dict get $row kind]_draw [dict get $row nets] [dict get $row y0]
