@@ -6,6 +6,7 @@
 .include $ROOT/build/cells/nand2.spice
 .include $ROOT/build/cells/level_sensor.spice
 .include $ROOT/build/cells/monitor_cap.spice
+.include $ROOT/build/cells/monitor_switch.spice
 .include $ROOT/build/cells/one_shot.spice
 .include $ROOT/build/cells/precharge.spice
 .include $ROOT/build/cells/refill.spice
