@@ -21,7 +21,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/colwear.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold")
 # period sigma between columns from `make spread` (tt, 30 samples), taken for every corner
-COLUMN_SIGMA_PCT = 0.81
+COLUMN_SIGMA_PCT = 0.79
 
 
 class InputError(Exception):
