@@ -109,7 +109,7 @@ vqbforce qbforce 0 {vdd}
 rqbforce qbforce xdut.xr3.qb 1t
 
 .options klu bypass=1
-.save v(vdd) v(xdut.s) v(xdut.bl) v(xdut.xrf.gate) i(vblforce)
+.save v(vdd) v(xdut.s) v(xdut.bl) v(xdut.m) v(xdut.xrf.gate) i(vblforce)
 .tran 0.05n 170n
 
 .control
@@ -152,6 +152,7 @@ alter vwl3off dc = -$supply
 alter isink dc = $sink
 tran 0.05n 100n
 let half = v(vdd)[0]/2
+* trips and peaks are read on M, the node the sensor watches behind the switch
 let fixed = 0
 let discharge = 0
 let top = 0
@@ -159,10 +160,10 @@ foreach k 2 3
   let next = $k + 1
   meas tran ts when v(xdut.s)=half rise=$k
   meas tran tn when v(xdut.s)=half rise=$&next
-  meas tran trip when v(xdut.bl)=@VLOW@ fall=LAST from=0 to=ts
-  meas tran tripn when v(xdut.bl)=@VLOW@ fall=LAST from=ts to=tn
+  meas tran trip when v(xdut.m)=@VLOW@ fall=LAST from=0 to=ts
+  meas tran tripn when v(xdut.m)=@VLOW@ fall=LAST from=ts to=tn
   meas tran ended when v(xdut.xrf.gate)=half rise=LAST from=ts to=tripn
-  meas tran peak max v(xdut.bl) from=ended to=tripn
+  meas tran peak max v(xdut.m) from=ended to=tripn
   let fixed = fixed + ended - trip
   let discharge = discharge + tripn - ended
   let top = top + peak
@@ -183,9 +184,9 @@ foreach k 2 3
   let next = $k + 1
   meas tran ts when v(xdut.s)=half rise=$k
   meas tran tn when v(xdut.s)=half rise=$&next
-  meas tran tripn when v(xdut.bl)=@VLOW@ fall=LAST from=ts to=tn
+  meas tran tripn when v(xdut.m)=@VLOW@ fall=LAST from=ts to=tn
   meas tran ended when v(xdut.xrf.gate)=half rise=LAST from=ts to=tripn
-  meas tran peak max v(xdut.bl) from=ended to=tripn
+  meas tran peak max v(xdut.m) from=ended to=tripn
   let discharge = discharge + tripn - ended
   let top = top + peak
 end
