@@ -2,8 +2,9 @@
 """Merges the parallel fingers of an extracted netlist into one device each.
 
 Magic writes every finger of a drawn transistor as a device of its own. Fingers of one model and length whose
-gate, bulk and pair of source and drain nets are the same become one device of the summed width, with the
-junction areas and perimeters summed on each net. Every other line is kept as it is.
+gate, bulk and pair of source and drain nets are the same become one device of the summed width with nf set
+to their count, so that the model still sees each finger's width, and with the junction areas and perimeters
+summed on each net. Every other line is kept as it is.
 """
 
 import argparse
@@ -37,6 +38,8 @@ def device(line):
     if not words or words[0][0] not in "Xx" or len(words) < 6 or "fet" not in words[5]:
         return None
     values = parameters(words[6:], line)
+    if "nf" in values and values["nf"] != 1:
+        raise NetlistError(f"{words[0]} already has nf = {values['nf']:g}")
     missing = [name for name in SUMMED + ("l",) if name not in values]
     if missing:
         raise NetlistError(f"{words[0]} has no {', '.join(missing)}")
@@ -81,7 +84,7 @@ def merge(text):
             lines.append(f"{group['name']} {group['first']} {group['gate']} {group['second']} {group['bulk']} "
                          f"{group['model']} ad={number(group['ad'])} pd={number(group['pd'])} "
                          f"as={number(group['as'])} ps={number(group['ps'])} w={number(group['w'])} "
-                         f"l={number(group['l'])}")
+                         f"l={number(group['l'])} nf={group['count']}")
         else:
             lines.append(item)
     before = sum(group["count"] for group in groups.values())

@@ -43,6 +43,8 @@ def test_parallel_fingers_merge_with_areas_on_their_nets():
     assert first["pd"] == pytest.approx(1.0 + 4.0)
     assert first["ps"] == pytest.approx(3.0 + 2.0)
     assert first["l"] == pytest.approx(0.15)
+    assert first["nf"] == 2
+    assert values(merged["X2"])["nf"] == 1
     assert "C0 Y VSS 1.5f" in text
 
 
@@ -57,6 +59,7 @@ def test_other_gate_length_or_model_stays_apart():
     "X5 Y A VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.0 as=0.1 ps=1.0 w=0.5",
     "X5 Y A VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.0 as=0.1 ps=1.0 w=0.5u l=0.15",
     "X5 Y A VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.0 as=0.1 ps=1.0 w 0.5 l=0.15",
+    "X5 Y A VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.0 as=0.1 ps=1.0 w=1 l=0.15 nf=2",
 ])
 def test_garbled_device_fails(line):
     with pytest.raises(merge_fingers.NetlistError):
