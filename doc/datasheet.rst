@@ -52,7 +52,7 @@ Ports
    * - MCAP
      - in
      - 1
-     - Switches the monitor capacitance onto the bitlines of the enabled columns in test mode.
+     - Switches the monitor capacitance onto the monitor nodes of the enabled columns in test mode.
    * - MON
      - out
      - 16
@@ -65,7 +65,7 @@ A read registers the address on the rising edge of CLK. The word lines and the w
 
 WE, TM and MCAP are cleared while READY is low. An access-enable flop, also cleared while READY is low, samples READY on the rising edge of CLK and alone enables the word lines, the write drivers and SAE. The word-line clamps are held by the always-on NAND of READY and the access enable. An access registered before the access enable is set does nothing.
 
-In test mode the addressed word line stays on, and the D register, which also loads on the edge that registers TM, holds a column mask. In an enabled column the array precharge is released, the monitor capacitors are switched onto the bitlines, and the selected cell discharges one bitline. A Schmitt trigger on each bitline and a NAND form the level sensor, which fires the one-shot, and the pulse recharges both bitlines through the column's refill pMOS. The one-shot also fires when the column is enabled and fires again while the sensor still reports a low bitline. The divider counts rising edges of the sensor, one for each discharge, so a re-fired pulse is never counted. A column whose mask bit is 0 keeps its array precharge on, its capacitors held at VDDP and its MON low, so its bitlines stay high and carry a steady read current. One column is enabled at a time for a measurement, because loops that share VDDP pull one another. The monitor capacitors are held at VDDP by a pMOS keeper while switched off, which fills them while VDDP rises at wake-up. The first cycle after TM falls only precharges. Writing 0 and then 1 into the measured word measures both halves of every cell.
+In test mode the addressed word line stays on, and the D register, which also loads on the edge that registers TM, holds a column mask. In an enabled column the array precharge is released, a switch on each bitline joins it to its monitor node (M, MB), the monitor capacitors are switched onto those nodes, and the selected cell discharges one bitline and its node. A Schmitt trigger on each monitor node and a NAND form the level sensor, which fires the one-shot, and the pulse recharges both nodes, and the bitlines through the switches, through the column's refill pMOS. The one-shot also fires when the column is enabled and fires again while the sensor still reports a low bitline. The divider counts rising edges of the sensor, one for each discharge, so a re-fired pulse is never counted. A column whose mask bit is 0 keeps its switches open, its monitor nodes and capacitors held at VDDP, its array precharge on and its MON low, so its bitlines stay high and carry a steady read current. One column is enabled at a time for a measurement, because loops that share VDDP pull one another. The monitor capacitors are held at VDDP by a pMOS keeper while switched off, which fills them while VDDP rises at wake-up. The first cycle after TM falls only precharges. Writing 0 and then 1 into the measured word measures both halves of every cell.
 
 Self-test sequencer
 -------------------
@@ -152,8 +152,10 @@ Circuit
      - Access 0.42/0.5, pull-down 1.26/0.5 (cell ratio 3), pull-up pMOS 0.42/0.5.
    * - Array precharge
      - Two 1.5 um pMOS and a 0.84 um equalizer, on while PREB is low, or in test mode while the column's mask bit is 0.
+   * - Monitor switch
+     - An nMOS (1/0.15) and a pMOS (6/0.15 in two fingers) in parallel from each bitline to its monitor node, closed only in an enabled column in test mode, and a 0.42/0.15 pMOS that holds the node at VDDP while the switch is open. In normal operation a bitline carries only the array, the array precharge, the write driver, the sense amplifier and the switch's junctions.
    * - Refill
-     - Two 36 um pMOS driven by the one-shot alone, through two inverters. The gate rests at VDDP outside test mode.
+     - Two 36 um pMOS on the monitor nodes, driven by the one-shot alone, through two inverters. The gate rests at VDDP outside test mode.
    * - Column enable
      - Static gates that combine TMEN and MEN with the column's registered D bit.
    * - Write driver
@@ -161,9 +163,9 @@ Circuit
    * - Sense amplifier
      - Latch type with an input pair of 1/0.5 behind pMOS isolation devices, and a NAND output latch.
    * - Monitor capacitor
-     - nMOS gate capacitance (nfet_01v8, 60/2 in 15 fingers), 0.92 pF a bitline in inversion, behind a transmission gate, with a 1/0.15 pMOS keeper.
+     - nMOS gate capacitance (nfet_01v8, 60/2 in 15 fingers), 0.92 pF a monitor node in inversion, behind a transmission gate, with a 1/0.15 pMOS keeper.
    * - Level sensor
-     - A low-Vt Schmitt trigger per bitline into a NAND. A footer nMOS (2/0.15) under each trigger and a pull-up on its trip node, both driven by the column's test-mode enable, keep it still outside test mode.
+     - A low-Vt Schmitt trigger per monitor node into a NAND whose pull-down is two half-width stacks in opposite order, so both inputs see the same path. A footer nMOS (2/0.15) under each trigger and a pull-up on its trip node, both driven by the column's test-mode enable, keep it still outside test mode.
    * - Divider
      - Four static toggle flip-flops, reset while test mode is off.
    * - Header

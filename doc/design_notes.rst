@@ -153,6 +153,9 @@ Wake-up run voided by expected misses
 Energy split stalled by a source in every column
    ``make energy`` first fed each block of each of the 16 columns through its own 0 V source, 192 sources in the columns. The transient then stalled at 7.7 ns, as VDDP rose after EN, with "timestep too small" on the header gate, while the same deck with the column left whole ran at the power bench's speed. The column's block nodes are now global, one node a block for all 16 columns, and each is fed by one source in the macro.
 
+Narrow fingers in the extracted macro
+   The short column draws most transistors as fingers of 0.42 to 0.6 um, and Magic writes each finger as a device, 574 in the column against 334 in the schematic. A macro run then took 9.4 GB (monitor_macro at ss_cold), and a fourth large run ran the machine out of memory. The fingers of one model and length that share their gate, bulk and source and drain nets are now merged into one device (``scripts/merge_fingers.py``, in ``make layout``), which signoff simulates in place of Magic's netlist. Merged with nf = 1 the loop ran 2.9 % slower at tt (11.53 against 11.21 ns, sensitivity bench), because the model bins a wide device where the drawing has narrow fingers. With nf set to the finger count it gives 11.19 ns, and a macro run takes 5.4 GB.
+
 Column layout
 -------------
 
@@ -182,6 +185,9 @@ Wire-load capacitors refused by LVS
 
 Model and self-test
 -------------------
+
+Model fit read on the bitline
+   The model bench took the sensor's trips and the refill top from BL. Behind the monitor switch the sensor watches M, which lags BL through the switch, most at ss_cold, and the model missed the extracted column at a 50 mV shift by 5.37 % at ss_cold against the 5 % limit (t_fixed 5.2 ns). The bench now reads them on M, which gives 3.84 % at ss_cold (t_fixed 2.0 ns).
 
 Schematic cell reading less than the drawn cell
    The model's first read current came from the bitcell schematic and gave a column period 4 % longer than the extracted column's. The schematic devices carry the kit symbol's source and drain resistance (nrd, nrs of 0.29/W), which the extracted cell does not, and at 0.42 um the access device loses about 4 % of its current to it. The model bench now sweeps the drawn cell inside the extracted column with its bitline forced, so the current and the period come from the same circuit.
