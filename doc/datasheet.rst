@@ -375,8 +375,8 @@ Areas
      - Size
      - Area
    * - Column, drawn
-     - 10.24 x 372.87 um
-     - 3819.5 um2
+     - 10.24 x 377.25 um
+     - 3864.3 um2
    * - Bitcell, drawn
      - 10.24 x 4.95 um
      - 50.7 um2

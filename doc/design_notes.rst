@@ -174,6 +174,9 @@ Sense amplifier resolving against the split
 SAE beside SA again after the NAND redraw
    Drawing the level sensor's NAND as two stacks changed the track ends low in the column, and the tracks above were given out anew. SAE landed on track 5 beside SA (track 6) and Q on track 10 beside SAB, and the read took 5.84 ns at ss_cold and 2.26 ns at tt (``signoff run signoff/column.toml``, read bench, extracted column) against 3.02 and 1.98 ns before. A router rule that keeps nets without a mirror off the tracks beside SA and SAB ran out of tracks for Q. The router now gives out the sense nodes and their neighbours before any other net: SA takes the track between VSS and BL, and SAB the track between VDDP and BLB, for the whole span of the sense amplifier. The read then takes 1.98 ns at tt, 3.01 ns at ss_cold and 1.56 ns at ff_hot (``signoff run signoff/column.toml``, read bench, extracted column), and this entry is closed.
 
+Sense amplifier wiring in the active power
+   The power bench gave 0.551 mW at tt on the extracted column against the 0.5 mW limit. A one-off run with the wiring of the sense amplifier's inner nets taken out of the extracted netlist gave 0.4375 mW. With the amplifier in one n run and one p run, every inner net ran from its stage in the one run to its stage in the other, 17 to 21 um of track, and the eight that swing on every access (SA, SAB, NA, NAB, RB, SB, X, XB) carried 75.1 fF of wiring in all. SA and SAB follow the bitlines while SAE is low, so they swing in writes too. The stages now take well runs of their own, p and n in turn (input and latch pMOS, latch and buffer nMOS, buffer and set pMOS, set and flop nMOS, flop pMOS), so each inner net spans only the stages it joins, 9 to 16 um of track. The eight nets carry 55.8 fF (``make layout``, extracted column), the column grows to 10.24 x 377.25 um, and the read takes 1.85 ns at tt, 2.73 ns at ss_cold and 1.50 ns at ff_hot (``signoff run signoff/column.toml``, read bench, extracted column). The power bench then gives 0.525 mW at tt (extracted column, bypass off), still above the limit. The rest of each net's wiring is in the metal 2 stubs and drain bars of its rows, which a strip in local interconnect like the level sensor's would remove. This is open.
+
 Metal 3 stubs below the minimum area
    A net whose terminals all lay in one row got a track of 0.67 um, under the 0.24 um2 of m3.6. Every track is now at least 0.75 um long.
 

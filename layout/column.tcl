@@ -318,24 +318,36 @@ set sa(flop_n) {1 0.15 1}
 set sa(out_p) {2 0.15 1}
 set sa(out_n) {1 0.15 1}
 
+# Each stage takes well runs of its own, p and n in turn, so an inner net reaches only the rows
+# of the stages it joins. Most inner nets swing on every access, writes included.
 proc sense_amp {p sae bl blb q} {
-    global sa
+    global sa group
+
+    # input and latch
     pair pfet {*}$sa(isolate) [list $p.sa $sae $bl] [list $p.sab $sae $blb]
     pair pfet {*}$sa(latch_p) [list $p.sa $p.sab VDDP] [list $p.sab $p.sa VDDP]
-    pair pfet {*}$sa(buffer_p) [list $p.na $p.sa VDDP] [list $p.nab $p.sab VDDP]
+    incr group
     pair nfet {*}$sa(latch_n) [list $p.sa $p.sab $p.tail] [list $p.sab $p.sa $p.tail]
     dev nfet {*}$sa(tail) [list $p.tail $sae VSS]
     pair nfet {*}$sa(buffer_n) [list $p.na $p.sa VSS] [list $p.nab $p.sab VSS]
+
+    # buffers and set-reset inputs
+    incr group
+    pair pfet {*}$sa(buffer_p) [list $p.na $p.sa VDDP] [list $p.nab $p.sab VDDP]
+    pair pfet {*}$sa(set_p) [list $p.rb $p.na VDDP] [list $p.sb $p.nab VDDP]
+    pair pfet {*}$sa(set_p) [list $p.rb $sae VDDP] [list $p.sb $sae VDDP]
+    incr group
     pair nfet {*}$sa(set_n) [list $p.nr $p.na VSS] [list $p.ns $p.nab VSS]
     pair nfet {*}$sa(set_n) [list $p.rb $sae $p.nr] [list $p.sb $sae $p.ns]
-    pair pfet {*}$sa(set_p) [list $p.rb $sae VDDP] [list $p.sb $sae VDDP]
-    pair pfet {*}$sa(set_p) [list $p.rb $p.na VDDP] [list $p.sb $p.nab VDDP]
-    pair pfet {*}$sa(flop_p) [list $p.x $p.sb VDDP] [list $p.xb $p.rb VDDP]
-    pair pfet {*}$sa(flop_p) [list $p.x $p.xb VDDP] [list $p.xb $p.x VDDP]
-    dev pfet {*}$sa(out_p) [list $q $p.xb VDDP]
+
+    # output flop
     pair nfet {*}$sa(flop_n) [list $p.x $p.sb $p.nx] [list $p.xb $p.rb $p.nxb]
     pair nfet {*}$sa(flop_n) [list $p.nx $p.xb VSS] [list $p.nxb $p.x VSS]
     dev nfet {*}$sa(out_n) [list $q $p.xb VSS]
+    incr group
+    pair pfet {*}$sa(flop_p) [list $p.x $p.sb VDDP] [list $p.xb $p.rb VDDP]
+    pair pfet {*}$sa(flop_p) [list $p.x $p.xb VDDP] [list $p.xb $p.x VDDP]
+    dev pfet {*}$sa(out_p) [list $q $p.xb VDDP]
 }
 
 # test-mode gates
