@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CONFIG := signoff/colwear.toml
 BENCH ?= function
-# a macro run with the extracted column takes about 6.4 GB, so at most three run at once
+# a macro run with the extracted column takes about 5.4 GB, so at most three run at once
 JOBS ?= 3
 CORNER ?= tt
 

@@ -98,7 +98,8 @@ xmonff 0 mon 0 0 vdd vdd monq sky130_fd_sc_hd__dfxtp_1
 .nodeset v(xdut.xr12.q)={1*vdd} v(xdut.xr12.qb)={0*vdd} v(xdut.xr13.q)={1*vdd} v(xdut.xr13.qb)={0*vdd} v(xdut.xr14.q)={1*vdd} v(xdut.xr14.qb)={0*vdd} v(xdut.xr15.q)={1*vdd} v(xdut.xr15.qb)={0*vdd}
 .ic v(xdut.bl)={vdd} v(xdut.blb)={vdd}
 
-.options klu bypass=1
+* bypass off: with it the least separation at tt read 4.05 sigma against 3.31 without
+.options klu bypass=0
 .save v(vdd) v(xdut.s)
 .tran 0.05n 723n
 

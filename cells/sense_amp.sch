@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {isolation, off once SAE rises} 60 -50 0 0 0.2 0.2 {}
+T {and in writes, so the latch never follows a full-swing bitline} 60 -250 0 0 0.2 0.2 {}
 T {input pair, 7 mV sigma, small for bitline load} 860 -50 0 0 0.2 0.2 {}
 T {latch load, off while the pair decides so short is fine} 60 150 0 0 0.2 0.2 {}
 T {tail} 860 150 0 0 0.2 0.2 {}
@@ -19,6 +20,7 @@ C {iopin.sym} -400 -220 0 0 {name=p3 lab=BLB}
 C {opin.sym} -400 -180 0 0 {name=p4 lab=Q}
 C {iopin.sym} -400 -140 0 0 {name=p5 lab=VDDP}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=VSS}
+C {ipin.sym} -400 -60 0 0 {name=p7 lab=WEN}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -50,11 +52,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1 mo
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M29 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=SAE}
 C {lab_pin.sym} 20 -30 2 0 {name=l2 lab=BL}
-C {lab_pin.sym} 20 30 2 0 {name=l3 lab=SA}
+C {lab_pin.sym} 20 30 2 0 {name=l3 lab=ia}
 C {lab_pin.sym} 20 0 2 0 {name=l4 lab=VDDP}
 C {lab_pin.sym} 380 0 0 0 {name=l5 lab=SAE}
 C {lab_pin.sym} 420 -30 2 0 {name=l6 lab=BLB}
-C {lab_pin.sym} 420 30 2 0 {name=l7 lab=SAB}
+C {lab_pin.sym} 420 30 2 0 {name=l7 lab=ib}
 C {lab_pin.sym} 420 0 2 0 {name=l8 lab=VDDP}
 C {lab_pin.sym} 780 0 0 0 {name=l9 lab=SAB}
 C {lab_pin.sym} 820 -30 2 0 {name=l10 lab=SA}
@@ -164,3 +166,13 @@ C {lab_pin.sym} -20 1400 0 0 {name=l113 lab=XB}
 C {lab_pin.sym} 20 1370 2 0 {name=l114 lab=VDDP}
 C {lab_pin.sym} 20 1430 2 0 {name=l115 lab=Q}
 C {lab_pin.sym} 20 1400 2 0 {name=l116 lab=VDDP}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M30 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 -200 0 0 {name=l200 lab=WEN}
+C {lab_pin.sym} 20 -230 2 0 {name=l201 lab=ia}
+C {lab_pin.sym} 20 -170 2 0 {name=l202 lab=SA}
+C {lab_pin.sym} 20 -200 2 0 {name=l203 lab=VDDP}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M31 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 -200 0 0 {name=l204 lab=WEN}
+C {lab_pin.sym} 420 -230 2 0 {name=l205 lab=ib}
+C {lab_pin.sym} 420 -170 2 0 {name=l206 lab=SAB}
+C {lab_pin.sym} 420 -200 2 0 {name=l207 lab=VDDP}

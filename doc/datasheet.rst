@@ -161,7 +161,7 @@ Circuit
    * - Write driver
      - Two series nMOS a bitline with cross-coupled pMOS keepers that are cut off while WEN is low.
    * - Sense amplifier
-     - Latch type with an input pair of 1/0.5 behind pMOS isolation devices, and a NAND output latch.
+     - Latch type with an input pair of 1/0.5 behind two series pMOS isolation devices a side, one cut off by SAE and one by WEN, so the latch is isolated once SAE rises and never follows a bitline that a write drives to ground. A NAND output latch holds Q.
    * - Monitor capacitor
      - nMOS gate capacitance (nfet_01v8, 60/2 in 15 fingers), 0.92 pF a monitor node in inversion, behind a transmission gate, with a 1/0.15 pMOS keeper.
    * - Level sensor
@@ -377,8 +377,8 @@ Areas
      - Size
      - Area
    * - Column, drawn
-     - 10.24 x 377.25 um
-     - 3864.3 um2
+     - 10.24 x 380.29 um
+     - 3895.4 um2
    * - Bitcell, drawn
      - 10.24 x 4.95 um
      - 50.7 um2

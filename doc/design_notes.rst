@@ -139,7 +139,7 @@ Spread bench stopped by the gated sensor
    The spread bench read the level sensor's static thresholds with TMEN low, to stop the loop, and the bitline forced through 1 ohm. Once the sensor was turned off outside test mode, it never switched there and every sample lost its thresholds. The bench now keeps TMEN high and forces the bitlines through 1 mohm, which the refill pulses cannot move.
 
 Memory of the extracted macro
-   A macro run with the extracted column takes about 6.4 GB. Four at once ran this 23 GB machine out of memory and the kernel ended one of them, which voided its run. ``make check`` and the wake-up sweep run at most three macros at once (``JOBS``, ``--jobs``).
+   A macro run with the extracted column took about 6.4 GB with the first drawing (5.4 GB now, with the fingers merged). Four at once ran this 23 GB machine out of memory and the kernel ended one of them, which voided its run. ``make check`` and the wake-up sweep run at most three macros at once (``JOBS``, ``--jobs``).
 
 Operating point of the powered-down macro
    The power, wake-up, leakage and monitor_macro benches set every cell and the powered-down VDDP, bitlines and capacitors with ``.ic``. An operating point over all of these sat in gmin stepping for about 9 minutes. The benches start the transient with ``uic``, with the header gate also set to VDD so that the header starts off.
@@ -178,7 +178,13 @@ SAE beside SA again after the NAND redraw
    Drawing the level sensor's NAND as two stacks changed the track ends low in the column, and the tracks above were given out anew. SAE landed on track 5 beside SA (track 6) and Q on track 10 beside SAB, and the read took 5.84 ns at ss_cold and 2.26 ns at tt (``signoff run signoff/column.toml``, read bench, extracted column) against 3.02 and 1.98 ns before. A router rule that keeps nets without a mirror off the tracks beside SA and SAB ran out of tracks for Q. The router now gives out the sense nodes and their neighbours before any other net: SA takes the track between VSS and BL, and SAB the track between VDDP and BLB, for the whole span of the sense amplifier. The read then takes 1.98 ns at tt, 3.01 ns at ss_cold and 1.56 ns at ff_hot (``signoff run signoff/column.toml``, read bench, extracted column), and this entry is closed.
 
 Sense amplifier wiring in the active power
-   The power bench gave 0.551 mW at tt on the extracted column against the 0.5 mW limit. A one-off run with the wiring of the sense amplifier's inner nets taken out of the extracted netlist gave 0.4375 mW. With the amplifier in one n run and one p run, every inner net ran from its stage in the one run to its stage in the other, 17 to 21 um of track, and the eight that swing on every access (SA, SAB, NA, NAB, RB, SB, X, XB) carried 75.1 fF of wiring in all. SA and SAB follow the bitlines while SAE is low, so they swing in writes too. The stages now take well runs of their own, p and n in turn (input and latch pMOS, latch and buffer nMOS, buffer and set pMOS, set and flop nMOS, flop pMOS), so each inner net spans only the stages it joins, 9 to 16 um of track. The eight nets carry 55.8 fF (``make layout``, extracted column), the column grows to 10.24 x 377.25 um, and the read takes 1.85 ns at tt, 2.73 ns at ss_cold and 1.50 ns at ff_hot (``signoff run signoff/column.toml``, read bench, extracted column). The power bench then gives 0.525 mW at tt (extracted column, bypass off), still above the limit. The rest of each net's wiring is in the metal 2 stubs and drain bars of its rows, which a strip in local interconnect like the level sensor's would remove. This is open.
+   The power bench gave 0.551 mW at tt on the extracted column against the 0.5 mW limit. A one-off run with the wiring of the sense amplifier's inner nets taken out of the extracted netlist gave 0.4375 mW. With the amplifier in one n run and one p run, every inner net ran from its stage in the one run to its stage in the other, 17 to 21 um of track, and the eight that swing on every access (SA, SAB, NA, NAB, RB, SB, X, XB) carried 75.1 fF of wiring in all. SA and SAB follow the bitlines while SAE is low, so they swing in writes too. The stages now take well runs of their own, p and n in turn (input and latch pMOS, latch and buffer nMOS, buffer and set pMOS, set and flop nMOS, flop pMOS), so each inner net spans only the stages it joins, 9 to 16 um of track. The eight nets carry 55.8 fF (``make layout``, extracted column), the column grows to 10.24 x 377.25 um, and the read takes 1.85 ns at tt, 2.73 ns at ss_cold and 1.50 ns at ff_hot (``signoff run signoff/column.toml``, read bench, extracted column). The power bench then gives 0.525 mW at tt (extracted column, bypass off), still above the limit. The rest of each net's wiring is in the metal 2 stubs and drain bars of its rows, which a strip in local interconnect like the level sensor's would remove. The two entries below brought the power under the limit without it.
+
+Write driver placed below the monitor switches
+   With the write driver nearest the array, D ran from it past the sense amplifier, the precharge and the switches to the test-mode gates, 22.8 fF of wire a column. The write driver now sits below the switches, next to the gates, since a bitline passes every bitline load whatever their order. D fell to 15.4 fF and the power bench to 0.514 mW at tt (extracted column, ``signoff sim ... power``).
+
+Sense amplifier following the write bitlines
+   The sense amplifier's isolation pMOS were cut off by SAE alone, so in every write its input node followed the bitline that the write driver pulled to ground, down to about a threshold above it, and its output inverter swung and conducted through the write. Each side now has a second isolation pMOS in series, gated by WEN, so the latch sits still through a write. The power bench fell from 0.514 to 0.460 mW at tt and read access at ss_cold stayed at 2.81 ns (extracted column, ``signoff run signoff/column.toml``).
 
 Metal 3 stubs below the minimum area
    A net whose terminals all lay in one row got a track of 0.67 um, under the 0.24 um2 of m3.6. Every track is now at least 0.75 um long.

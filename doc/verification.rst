@@ -1,7 +1,7 @@
 Verification
 ============
 
-Every bench is a plain ngspice deck or a command around one, run by ``signoff run signoff/colwear.toml`` at the corners of the locked limits (tt, ss_cold, ff_hot, sf_hot, fs_cold) unless its row names fewer. The leaf cells are the xschem schematics with junction areas. The column is the drawn one: Magic extracts it (capacitance only) and every bench that holds a column runs the extracted netlist. The bitcell of the snm bench, the row decoder, the control and the always-on block are simulated from their netlists. Inputs come from PWL sources with 100 ps edges through 100 ohm. Q drives 10 fF, and MON and READY each drive the D input of a sky130_fd_sc_hd__dfxtp_1.
+Every bench is a plain ngspice deck or a command around one, run by ``signoff run signoff/colwear.toml`` at the corners of the locked limits (tt, ss_cold, ff_hot, sf_hot, fs_cold) unless its row names fewer. The leaf cells are the xschem schematics with junction areas. The column is the drawn one: Magic extracts it (capacitance only), ``scripts/merge_fingers.py`` merges the parallel fingers of each drawn transistor into one device with nf set to their count, and every bench that holds a column runs that netlist, which signoff checks against the schematic as it does Magic's own. The bitcell of the snm bench, the row decoder, the control and the always-on block are simulated from their netlists. Inputs come from PWL sources with 100 ps edges through 100 ohm. Q drives 10 fF, and MON and READY each drive the D input of a sky130_fd_sc_hd__dfxtp_1.
 
 ``signoff run signoff/column.toml`` checks the drawn column on its own: DRC, LVS, extraction, and read_access through the extracted column at tt, ss_cold and ff_hot.
 

@@ -320,11 +320,12 @@ set sa(out_n) {1 0.15 1}
 
 # Each stage takes well runs of its own, p and n in turn, so an inner net reaches only the rows
 # of the stages it joins. Most inner nets swing on every access, writes included.
-proc sense_amp {p sae bl blb q} {
+proc sense_amp {p sae wen bl blb q} {
     global sa group
 
     # input and latch
-    pair pfet {*}$sa(isolate) [list $p.sa $sae $bl] [list $p.sab $sae $blb]
+    pair pfet {*}$sa(isolate) [list $p.ia $sae $bl] [list $p.ib $sae $blb]
+    pair pfet {*}$sa(isolate) [list $p.sa $wen $p.ia] [list $p.sab $wen $p.ib]
     pair pfet {*}$sa(latch_p) [list $p.sa $p.sab VDDP] [list $p.sab $p.sa VDDP]
     incr group
     pair nfet {*}$sa(latch_n) [list $p.sa $p.sab $p.tail] [list $p.sab $p.sa $p.tail]
@@ -1253,10 +1254,10 @@ proc tff {p ck rb q {flipped 0}} {
 # column, nearest the array first, bitline loads before the rest
 # Cells of one group share well runs and rows.
 set groups {
-    {{write_driver xwd WEN D bl blb}}
-    {{sense_amp xsa SAE bl blb Q}}
+    {{sense_amp xsa SAE WEN bl blb Q}}
     {{precharge xpre PREB xid.y bl blb}}
     {{monitor_switch xms ten xtn.y bl blb m mb}}
+    {{write_driver xwd WEN D bl blb}}
     {{nand2 xtn TMEN D xtn.y} {inv xte inv4 xtn.y ten} {inv xdi inv D xdi.y} {nand2 xid TMEN xdi.y xid.y}}
     {{nand2 xmn MEN D xmn.y} {inv xme inv4 xmn.y menc} {inv xmb1 inv4 xmn.y xmb1.y} {inv xmb2 inv16 xmb1.y mencb}}
     {{monitor_switches xmc menc mencb m mb}}

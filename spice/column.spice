@@ -31,7 +31,7 @@ xmb2 mb1 mencb VDDP VSS inv16
 * array precharge stays on in an idle column during test mode
 xpre PREB idleb bl blb VDDP VSS precharge
 xwd WEN D bl blb VDDP VSS write_driver
-xsa SAE bl blb Q VDDP VSS sense_amp
+xsa SAE bl blb Q VDDP VSS WEN sense_amp
 
 * monitor on m and mb, behind switches that close in an enabled column
 xms ten tenb bl m VDDP VSS monitor_switch

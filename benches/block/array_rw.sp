@@ -38,7 +38,7 @@ xpre2 blb preb vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xeq bl preb blb vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xwd wen d bl blb vddp 0 write_driver
-xsa sae bl blb q vddp 0 sense_amp
+xsa sae bl blb q vddp 0 wen sense_amp
 cq q 0 10f
 
 * cycles of 20 ns from 2 ns: write word 0 with 0, write word 1 with 1, read word 0 twice, read word 1 twice

@@ -19,7 +19,7 @@ The array stays on VDD. Control, decoder and columns run on VDDP behind the head
 
 The self-test sequencer (`rtl/sequencer.sv`, synthesised on sky130hd) writes 0 and then 1 to every word, runs each column of each word alone in test mode, counts its MON over 4096 cycles and flags in WEAK[15:0] every word with a count below LIMIT. The real-number model (`model/colwear_model.sv`) carries the records too long for SPICE; its parameters are fitted at each corner by the model bench from the level sensor and the drawn column.
 
-The column is drawn by a Magic script (`layout/column.tcl`, `make layout`): 16 bitcells, array precharge, write driver, sense amplifier, monitor capacitors and refill, level sensor, one-shot and divider on a 10.24 um pitch. The column is 10.24 x 377.25 um (3864.3 um2) and the bitcell 10.24 x 4.95 um (50.7 um2). The bitline loads and the test-mode gates sit at the foot of the array, and the monitor's cells below them are drawn as a mirror pair about the column's axis. The picture is [doc/column_layout.png](doc/column_layout.png) (`make layout-png`).
+The column is drawn by a Magic script (`layout/column.tcl`, `make layout`): 16 bitcells, array precharge, sense amplifier, monitor switches, write driver, monitor capacitors and refill, level sensor, one-shot and divider on a 10.24 um pitch. The column is 10.24 x 380.29 um (3895.4 um2) and the bitcell 10.24 x 4.95 um (50.7 um2). The bitline loads and the test-mode gates sit at the foot of the array, and the monitor's cells below them are drawn as a mirror pair about the column's axis. The picture is [doc/column_layout.png](doc/column_layout.png) (`make layout-png`).
 
 ![column layout](doc/column_layout.png)
 
