@@ -339,6 +339,85 @@ Long records
 
    The seven runs took 2.3 minutes of simulation CPU.
 
+Bitline load, energy and bypass
+-------------------------------
+
+``make bitline-cap`` sweeps each bitline of a column in turn from a source, with the precharge off, every word line low and every cell holding 0, and divides the charge by the swing: 0.4 V below VDD, a read's swing (read), and then down to ground (full). It runs on the schematic column and on the drawn column as signoff extracts it, at tt. The budget is 40 fF on the schematic and 60 fF drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - BL, read (fF)
+     - BL, full (fF)
+     - BLB, read (fF)
+     - BLB, full (fF)
+   * - Schematic
+     - 20.8
+     - 17.6
+     - 20.7
+     - 17.3
+   * - Drawn, extracted
+     - 50.3
+     - 48.8
+     - 55.6
+     - 49.7
+
+Before the monitor switch the schematic bitline measured 69.5 fF and the drawn one 136.5 fF. ``make energy`` (scripts/energy.py) feeds each block of the macro and of the column from its own 0 V source in a copy of the netlists and prints the energy a cycle of each block, with read and write cycles apart. Its runs on this drawing did not finish (signoff/pending), so the energy split is not given here. The power bench itself gives 0.460 mW at tt on the extracted column with bypass off (``signoff sim signoff/colwear.toml power``, 0.514 mW before the sense amplifier was isolated in writes, 0.551 mW before the write driver moved).
+
+The power and leakage benches run with ``.options bypass=0``, since bypass loses charge. Every other bench was run at one corner with bypass on and off on the same drawing (the column before the sense amplifier was isolated in writes, extracted and merged), in copies of the benches that differ only in that option. Bypass is kept where the figure moved by less than a tenth of its margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (corner)
+     - Figure
+     - Bypass on
+     - Bypass off
+     - Kept
+   * - read (tt)
+     - access_ns
+     - 1.981
+     - 1.981
+     - on
+   * - sensitivity (tt)
+     - drop_pct, period_ns
+     - 6.226, 11.186
+     - 6.299, 11.187
+     - on
+   * - startup (tt)
+     - start_ns
+     - 12.565
+     - 12.596
+     - on
+   * - snm (tt)
+     - read_snm_mv
+     - 382.41
+     - 382.41
+     - ngspice's default
+   * - model (tt)
+     - error_pct
+     - 0.373
+     - 0.353
+     - ngspice's default
+   * - separation (tt, 10 samples)
+     - separation_sigma
+     - 4.05
+     - 3.31
+     - off
+   * - monitor_macro (tt)
+     - drop_pct, side_offset_pct
+     - 6.88, 0.160
+     - not run
+     - on (signoff/pending)
+   * - function, wakeup
+     - failures, wakeup_ns
+     - not run
+     - not run
+     - on (signoff/pending)
+
+monitor_macro times three sensor periods a side at the default reltol. The same bench at reltol 3e-4 gave a drop of 6.51 % and an offset of 0.162 % against 6.88 % and 0.160 % at tt, at 1.4 times the CPU (733 against 516 s), on the drawing before the one-shot strips.
+
 Planted faults
 --------------
 
