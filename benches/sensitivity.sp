@@ -30,7 +30,7 @@ vd d_s 0 {vdd}
 rd d_s d 200
 
 * the other 15 columns on each word line: 120 fF, word line driver 200 ohm
-* word 3 holds 0 and discharges BL until 82 ns, then word 4 holds 1 and discharges BLB
+* word 3 holds 0 and discharges BL until 140 ns, then word 4 holds 1 and discharges BLB
 xdut wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 preb wen sae d tmen men q mon vdd vddp 0 column
 vwl0 wl0_s 0 0
 rwl0 wl0_s wl0 200
@@ -41,10 +41,10 @@ cwl1 wl1 0 120f
 vwl2 wl2_s 0 0
 rwl2 wl2_s wl2 200
 cwl2 wl2 0 120f
-vwl3 wl3_s 0 pwl(0 0 2n 0 2.1n {vdd} 82n {vdd} 82.1n 0)
+vwl3 wl3_s 0 pwl(0 0 2n 0 2.1n {vdd} 140n {vdd} 140.1n 0)
 rwl3 wl3_s wl3 200
 cwl3 wl3 0 120f
-vwl4 wl4_s 0 pwl(0 0 82n 0 82.1n {vdd})
+vwl4 wl4_s 0 pwl(0 0 140n 0 140.1n {vdd})
 rwl4 wl4_s wl4 200
 cwl4 wl4 0 120f
 vwl5 wl5_s 0 0
@@ -101,7 +101,7 @@ xmonff 0 mon 0 0 vdd vdd monq sky130_fd_sc_hd__dfxtp_1
 * at the default reltol one period scatters by up to 0.7 %, more than the side offset that is read here
 .options klu bypass=1 reltol=3e-4
 .save v(vdd) v(xdut.s)
-.tran 0.05n 165n
+.tran 0.05n 285n
 
 .control
 set num_threads=1
@@ -134,13 +134,13 @@ alter @m.xdut.xr3.xm1.msky130_fd_pr__nfet_01v8[delvto] = $bl_old
 alter @m.xdut.xr4.xm2.msky130_fd_pr__nfet_01v8[delvto] = $blb_old
 
 * as drawn, two periods from the second sensor edge of each word line
-tran 0.05n 165n
+tran 0.05n 285n
 let half = v(vdd)[0]/2
 meas tran ta when v(xdut.s)=half rise=2
 meas tran tb when v(xdut.s)=half rise=4
 let bl_period = (tb - ta)/2
-meas tran ta when v(xdut.s)=half rise=2 from=82n
-meas tran tb when v(xdut.s)=half rise=4 from=82n
+meas tran ta when v(xdut.s)=half rise=2 from=140n
+meas tran tb when v(xdut.s)=half rise=4 from=140n
 let blb_period = (tb - ta)/2
 set bl_period0 = "$&bl_period"
 set blb_period0 = "$&blb_period"
@@ -156,13 +156,13 @@ echo "side_offset_pct = $&side_offset_pct"
 * both conducting access devices shifted
 alter @m.xdut.xr3.xm1.msky130_fd_pr__nfet_01v8[delvto] = $bl_old + 0.05
 alter @m.xdut.xr4.xm2.msky130_fd_pr__nfet_01v8[delvto] = $blb_old + 0.05
-tran 0.05n 165n
+tran 0.05n 285n
 let half = v(vdd)[0]/2
 meas tran ta when v(xdut.s)=half rise=2
 meas tran tb when v(xdut.s)=half rise=4
 let bl_period = (tb - ta)/2
-meas tran ta when v(xdut.s)=half rise=2 from=82n
-meas tran tb when v(xdut.s)=half rise=4 from=82n
+meas tran ta when v(xdut.s)=half rise=2 from=140n
+meas tran tb when v(xdut.s)=half rise=4 from=140n
 let blb_period = (tb - ta)/2
 let drop_bl_pct = 100*(1 - $bl_period0/bl_period)
 let drop_blb_pct = 100*(1 - $blb_period0/blb_period)

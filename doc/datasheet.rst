@@ -136,7 +136,7 @@ A test runs in this order:
 #. It writes 1 to the 16 words and repeats the 256 windows.
 #. It loads WEAK, sets DONE and returns to idle.
 
-A test takes 2,102,306 cycles from START with READY up, 42.0 ms at 50 MHz. One column runs at a time, so no loop pulls another through VDDP. The count is the sensor's edges divided by 16 over the window, 4096 T_CLK / (16 T_period): 397 at tt for the typical 12.9 ns period, 291 at sf_hot and 507 at ff_hot (model). The count's own noise is far below one count: a period jitter of 2 ps (see Model) over the 6,350 sensor periods of a window at tt moves the last edge by about 0.17 ns, under 0.001 of a MON period, so the ±1 of counting edges in a fixed window dominates.
+A test takes 2,102,306 cycles from START with READY up, 42.0 ms at 50 MHz. One column runs at a time, so no loop pulls another through VDDP. The count is the sensor's edges divided by 16 over the window, 4096 T_CLK / (16 T_period): 458 at tt for the typical 11.2 ns period, 337 at sf_hot and 586 at ff_hot (model). The count's own noise is far below one count: a period jitter of 2 ps (see Model) over the 7,300 sensor periods of a window at tt moves the last edge by about 0.17 ns, under 0.001 of a MON period, so the ±1 of counting edges in a fixed window dominates.
 
 LIMIT is the host's. The long records (doc/verification.rst) assume LIMIT = floor(N_nom (1 - m)), where N_nom is the healthy count at the part's corner and m is half the frequency drop of a cell with a 100 mV access shift, so LIMIT sits midway between a healthy and a shifted cell. This gives LIMIT 374 at tt, 321 at ss_cold, 482 at ff_hot, 274 at sf_hot and 353 at fs_cold. As N_nom moves by 75 % over the corners, LIMIT must follow the part's temperature and supply. At the midpoint LIMIT a 100 mV cell is missed 0.16 to 0.35 % of the time, and 3.0 to 4.0 % of healthy words are flagged, so about 40 % of arrays show at least one healthy word as weak (model, 100,000 arrays a corner). A weak word is therefore a candidate to be measured again, not a proven failure.
 
@@ -174,7 +174,7 @@ Circuit
 Timing and power
 ----------------
 
-Figures are from the clean-clone sign-off run of ``signoff/colwear.toml`` (the commit that added the model, the sequencer and its flow) on the extracted column, unless marked otherwise.
+Figures are from the clean-clone sign-off run of ``signoff/colwear.toml`` (the commit that isolated the sense amplifier in writes) on the extracted column, unless marked otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -186,11 +186,11 @@ Figures are from the clean-clone sign-off run of ``signoff/colwear.toml`` (the c
      - sf_hot
      - fs_cold
    * - CLK to Q, read (ns)
-     - 2.15
-     - 3.28
-     - 1.72
-     - 2.55
-     - 2.65
+     - 1.90
+     - 2.81
+     - 1.52
+     - 2.26
+     - 2.28
    * - CLK to selected word line 50 %, later of the two reads (ns)
      - 0.95
      - 1.40
@@ -198,61 +198,61 @@ Figures are from the clean-clone sign-off run of ``signoff/colwear.toml`` (the c
      - 1.10
      - 1.16
    * - Bitline split at SAE, smaller of the two reads (mV)
-     - 251
-     - 347
-     - 192
-     - 178
-     - 288
+     - 272
+     - 350
+     - 218
+     - 204
+     - 264
    * - Monitor period, one enabled column in the macro (ns)
-     - 13.44
-     - 15.48
-     - 10.34
+     - 11.55
+     - 13.78
+     - 8.83
      -
      -
    * - Frequency drop for a 50 mV access shift, in the macro (%)
-     - 5.50
-     - 7.74
-     - 5.31
+     - 6.50
+     - 8.10
+     - 5.03
      -
      -
    * - Monitor period, column bench on a 2 ohm supply (ns)
-     - 12.86
-     - 14.73
-     - 10.02
-     - 17.48
-     - 13.41
+     - 11.20
+     - 13.44
+     - 8.69
+     - 15.17
+     - 11.89
    * - Frequency drop for a 50 mV access shift, column bench (%)
-     - 6.10
-     - 7.61
-     - 5.04
      - 6.32
-     - 7.79
+     - 7.48
+     - 5.25
+     - 6.50
+     - 7.85
    * - Model period at a 50 mV shift against the column (%, model bench)
-     - 0.11
-     - 0.13
-     - 0.47
-     - 0.10
+     - 1.08
+     - 3.48
      - 0.38
+     - 0.50
+     - 0.66
    * - Period jitter, one sigma (ps, estimate from .noise of the level sensor schematic over the column's slew)
-     - 2.10
-     - 1.35
-     - 3.03
-     - 3.72
-     - 2.00
+     - 2.13
+     - 1.33
+     - 2.91
+     - 3.68
+     - 1.96
    * - Healthy count in a 4096-cycle window (model)
-     - 397
-     - 345
-     - 507
-     - 291
-     - 381
+     - 458
+     - 393
+     - 586
+     - 337
+     - 431
    * - Test-mode start, worst of three entry states (ns)
+     - 12.6
+     - 15.0
+     - 9.8
+     - 17.0
      - 13.3
-     - 15.2
-     - 10.4
-     - 18.0
-     - 13.8
 
-Wake-up from EN to the first correct read is 38.28 ns at ss_cold with the worst CLK phase. READY follows EN by 15.8 ns at ss_cold and 11.1 ns at tt (block bench aon_tb, schematic). Power-down current is 1.21 uA at ff_hot. Active power at 50 MHz with alternating reads and writes is 0.714 mW at tt, over the 0.5 mW limit. In test mode one enabled column dips VDDP by 38 mV at tt. The monitor period ranges from 8.08 ns (ff, -40 C, 1.98 V, ``make crossings``) to 17.48 ns (sf_hot), both on the column bench with the extracted column; MON is the period divided by 16. The period budget of 16 ns holds at ss_cold (14.73 ns); sf_hot runs longer, which the count's 11 bits cover (291 counts).
+Wake-up from EN to the first correct read is 37.97 ns at ss_cold with the worst CLK phase. READY follows EN by 15.8 ns at ss_cold and 11.1 ns at tt (block bench aon_tb, schematic). Power-down current is 1.21 uA at ff_hot. Active power at 50 MHz with alternating reads and writes is 0.460 mW at tt (power bench, bypass off), within the 0.5 mW limit. In test mode one enabled column dips VDDP by 45 mV at tt. The monitor period of one column ranges from 8.69 ns (ff_hot) to 15.17 ns (sf_hot) on the column bench with the extracted column, and MON is the period divided by 16. The period budget of 16 ns holds at ss_cold (13.44 ns). These figures are from the clean-clone run of the commit that isolated the sense amplifier in writes.
 
 The sequencer, routed by the stock OpenROAD flow on sky130hd, has 542 cells after synthesis (4198 um2) and 5528 um2 of placed cells on a 93.6 x 93.6 um die. Its worst setup slack with a 5 % derate is 10.64 ns at the slow corner (ss, 100 C, 1.60 V) and its worst hold slack 0.130 ns, the removal of RST_N at the slow corner (flow bench).
 

@@ -192,6 +192,9 @@ Metal 3 stubs below the minimum area
 Wire-load capacitors refused by LVS
    column.spice still held the estimated bitline capacitors, which LVS rejects as ideal elements. They were removed once the drawn wiring was extracted.
 
+Two-sided sensitivity bench too short for the planted fault
+   Once the sensitivity bench timed a cell on each side, each side had 82 ns of the run. With the planted regular-Vt trip pMOS the loop at ss_cold runs at about 23 ns, so the BL side's fourth sensor edge fell in the BLB side's window and the BLB side's never came, and the bench stopped on a failed measure instead of failing monitor_period. Each side now has 140 ns, which gives the faulted loop 23.25 ns against the 16 ns limit and leaves the normal figures unchanged (13.44 ns and 7.48 % at ss_cold).
+
 Model and self-test
 -------------------
 

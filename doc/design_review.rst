@@ -136,8 +136,8 @@ The first transistor-level cut was read as netlists and waveforms, and its prech
    * - C1
      - The precharge pMOS (36 um a bitline), the 12 um equalizer and their driver were sized to refill 0.92 pF in one pulse and switched with PREB on every access. The cell alone drew 0.50 pJ a cycle at tt, 0.40 mW for 16 columns, and active power was 0.73 mW.
      - high
-     - A small array precharge (1.5 um a bitline, 0.84 um equalizer) driven by PREB, and a refill pMOS on each bitline (36 um) driven by the one-shot alone, its gate at VDDP outside test mode. Once the column was drawn, a read's word line was also ended at SAE and the level sensor turned off outside test mode.
-     - power at tt: 0.787 mW on the extracted column, not met and listed in signoff/pending (doc/design_notes.rst). The block bench benches/block/precharge_energy.sp prints 0.041 pJ a cycle for the array precharge at tt (schematic cell).
+     - A small array precharge (1.5 um a bitline, 0.84 um equalizer) driven by PREB, and a refill pMOS on each bitline (36 um) driven by the one-shot alone, its gate at VDDP outside test mode. Once the column was drawn, a read's word line was also ended at SAE and the level sensor turned off outside test mode. The monitor then moved behind a switch on each bitline, the column was drawn short, and the sense amplifier was isolated from the bitlines in writes.
+     - power at tt: 0.460 mW on the extracted column with bypass off (``signoff sim ... power``), met. The block bench benches/block/precharge_energy.sp prints 0.041 pJ a cycle for the array precharge at tt (schematic cell).
    * - C2
      - All 16 loops refilled together through the 80 um header, so VDDP sagged from 1.77 V to 1.26 V at tt and the columns locked at 5.2 ns against 9.9 ns alone. A locked column cannot show its own cell.
      - high

@@ -56,7 +56,7 @@ Benches
    * - model
      - level sensor, drawn cell, column
      - ``error_pct``
-     - ``scripts/model_bench.py`` simulates through $SIGNOFF_HEADER and $SIGNOFF_NETLIST: benches/model/blocks.sp (level-sensor thresholds of the schematic on a slow triangle, and .noise at the falling trip) and benches/model/column.sp (read current of the drawn cell in the extracted column with its bitline forced, at shifts of 0, 100 and 150 mV; a discharge at the cell's current with the word line off, with and without the monitor capacitors; the column's period as drawn and with the access device 50 mV higher). It fits the model's parameters, runs model/frequency_tb.sv in Icarus at 0 and 50 mV, and prints ``error_pct``, the model's frequency against the column's at 50 mV, a shift the fit does not use.
+     - ``scripts/model_bench.py`` simulates through $SIGNOFF_HEADER and $SIGNOFF_NETLIST: benches/model/blocks.sp (level-sensor thresholds of the schematic on a slow triangle, and .noise at the falling trip) and benches/model/column.sp (read current of the drawn cell in the extracted column with its bitline forced, at shifts of 0, 100 and 150 mV; a discharge at the cell's current with the word line off, with and without the monitor capacitors, its trips and refill top read on the monitor node M; the column's period as drawn and with the access device 50 mV higher). It fits the model's parameters, runs model/frequency_tb.sv in Icarus at 0 and 50 mV, and prints ``error_pct``, the model's frequency against the column's at 50 mV, a shift the fit does not use.
    * - logic
      - sequencer and model
      - ``failures``, ``unknown_outputs``
@@ -75,7 +75,7 @@ The macro benches that start powered down set every cell, VDDP, the bitlines, th
 Results of the clean-clone run
 ------------------------------
 
-From the clean-clone ``.ci/run`` of the commit that added the model, the sequencer and its flow: ``SIGNOFF PASS`` for signoff/column.toml and ``SIGNOFF OPEN`` for signoff/colwear.toml, with active_power the only open row. Extracted column except snm and the level sensor of the model bench.
+From the clean-clone ``.ci/run`` of the commit that isolated the sense amplifier in writes: ``SIGNOFF PASS`` for signoff/column.toml, and for signoff/colwear.toml every locked row met at all its corners, side_offset missed at ff_hot (signoff/pending), and the planted regular-Vt trip fault not caught. That fault's loop was too slow for the sensitivity bench, whose windows were 82 ns a side, so the bench gave no value. The windows are now 140 ns a side, which leaves the normal figures unchanged (13.44 ns and 7.48 % at ss_cold before and after), and the fault check was rerun alone (Planted faults below). Figures are from the extracted column.
 
 .. list-table::
    :header-rows: 1
@@ -95,67 +95,80 @@ From the clean-clone ``.ci/run`` of the commit that added the model, the sequenc
    * - function: fewest sensor edges in a window
      - 7
      - 5
-     - 8
      - 5
-     - 6
+     - 4
+     - 5
    * - read: CLK to Q (ns)
-     - 2.15
-     - 3.28
-     - 1.72
-     - 2.55
-     - 2.65
+     - 1.90
+     - 2.81
+     - 1.52
+     - 2.26
+     - 2.28
    * - read: split at SAE, smaller of two reads (mV)
-     - 251
-     - 347
-     - 192
-     - 178
-     - 288
-   * - sensitivity: period, drop for 50 mV
-     - 12.86 ns, 6.10 %
-     - 14.73 ns, 7.61 %
-     - 10.02 ns, 5.04 %
-     - 17.48 ns, 6.32 %
-     - 13.41 ns, 7.79 %
+     - 272
+     - 350
+     - 218
+     - 204
+     - 264
+   * - sensitivity: period, drop for 50 mV (worse side)
+     - 11.20 ns, 6.32 %
+     - 13.44 ns, 7.48 %
+     - 8.69 ns, 5.25 %
+     - 15.17 ns, 6.50 %
+     - 11.89 ns, 7.85 %
+   * - sensitivity: offset between the sides (%)
+     - 0.01
+     - 0.07
+     - 0.07
+     - 0.06
+     - 0.12
    * - separation: least of 10 samples (sigma)
-     - 4.66
-     - 4.74
-     - 4.73
-     - 4.81
-     - 4.82
+     - 4.28
+     - 4.70
+     - 5.17
+     - 4.99
+     - 4.99
    * - startup: worst of three entries (ns)
-     - 13.3
-     - 15.2
-     - 10.4
-     - 18.0
-     - 13.8
-   * - monitor_macro: period, drop for 50 mV
-     - 13.44 ns, 5.50 %
-     - 15.48 ns, 7.74 %
-     - 10.34 ns, 5.31 %
-     -
-     -
+     - 12.6
+     - 15.0
+     - 9.8
+     - 17.1
+     - 13.2
+   * - monitor_macro: periods through BLB, BL (ns)
+     - 11.55, 11.54
+     - 13.78, 13.76
+     - 8.83, 8.64
+     - 
+     - 
+   * - monitor_macro: drop for 50 mV, side offset
+     - 6.50 %, 0.10 %
+     - 8.11 %, 0.16 %
+     - 5.03 %, 2.18 %
+     - 
+     - 
    * - monitor_macro: VDDP droop, supply seen
-     - 38.3 mV, 60 ohm
-     - 33.6 mV, 79 ohm
-     - 52.8 mV, 99 ohm
-     -
-     -
+     - 44.7 mV, 60 ohm
+     - 36.1 mV, 80 ohm
+     - 63.1 mV, 99 ohm
+     - 
+     - 
    * - model: error at 50 mV, error as drawn
-     - 0.11 %, 0.36 %
-     - 0.13 %, 0.74 %
-     - 0.47 %, 0.81 %
-     - 0.10 %, 0.47 %
-     - 0.38 %, 0.28 %
+     - 1.08 %, 0.77 %
+     - 3.48 %, 3.11 %
+     - 0.38 %, 0.19 %
+     - 0.49 %, 0.04 %
+     - 0.66 %, 0.36 %
    * - model: column period as drawn, model period as drawn
-     - 12.86, 12.91 ns
-     - 14.73, 14.84 ns
-     - 10.01, 10.09 ns
-     - 17.48, 17.56 ns
-     - 13.41, 13.45 ns
+     - 11.24, 11.16 ns
+     - 13.43, 13.02 ns
+     - 8.75, 8.73 ns
+     - 15.18, 15.19 ns
+     - 11.91, 11.87 ns
 
-read_snm is 323.9 mV at sf_hot (mean minus 3 sigma of 30 samples, schematic bitcell), wakeup 38.28 ns at ss_cold with every word read back, pd_leakage 1.21 uA at ff_hot, and active_power 0.714 mW at tt, over the 0.5 mW limit (signoff/pending). monitor_period is 14.73 ns at ss_cold (at most 16). The logic bench ran with 0 failures and the reset test with 0 unknown outputs. The flow routed the sequencer with 0 violations; the worst slacks with a 5 % derate are 10.64 ns setup and 0.130 ns hold at the slow corner (11.56 and 0.211 ns at the fast corner).
 
-monitor_macro times one period, from the second to the third sensor rise. When the sense-enable latch was changed to clear from the replica, its drop at tt went from 6.92 to 5.50 % and at ff_hot from 6.57 to 5.31 %, with the periods within 0.1 ns, while the column benches, which time three or more periods on a stiff supply, moved by less than 0.1 point. The likely cause is the loop's phase against the CLK edges, which load VDDP; it was not run down further.
+read_snm is 323.9 mV at sf_hot (mean minus 3 sigma of 30 samples, schematic bitcell), wakeup 37.97 ns at ss_cold with every word read back, pd_leakage 1.21 uA at ff_hot, and active_power 0.460 mW at tt with bypass off. monitor_period is 13.44 ns at ss_cold (at most 16). The logic bench ran with 0 failures and the reset test with 0 unknown outputs. The flow routed the sequencer with 0 violations, and the worst slacks with a 5 % derate are 10.64 ns setup and 0.130 ns hold at the slow corner.
+
+monitor_macro times three sensor periods a side. At ff_hot the BLB window runs at 8.83 ns and the BL window at 8.64 ns, 2.18 % apart, while the column bench on a 2 ohm supply gives the two sides within 0.07 % at ff_hot. The macro's windows come at different times against CLK and VDDP, which droops by 63 mV at ff_hot, and the cause of the offset is not found yet (signoff/pending).
 
 Block benches
 -------------
@@ -266,7 +279,7 @@ Wake-up phase sweep
    No phase read a wrong bit. 4575 s of CPU.
 
 Spread between columns
-   ``make spread`` runs benches/block/spread.sp at tt over 30 mismatch samples (seeds 101 to 130) of the schematic column, and takes each sample's level-sensor falling threshold, the fixed delay of sensor, one-shot and refill, and the period recomputed at the mean discharge slope, so that the selected cell's own current does not count. With the level sensor gated as built, the falling threshold has a sigma of 3.05 mV (budget 8 mV), the fixed delay 10.7 ps, and the period 0.81 % (budget 1 %); offsets run from -1.69 % to +1.86 % (seed 123, a cell holding 1). 60 runs, 2742 s of CPU. The per-column offsets are in model/column_offsets.csv (generated by scripts/spread.py), where the logic bench will take them.
+   ``make spread`` runs benches/block/spread.sp at tt over 30 mismatch samples (seeds 101 to 130) of the schematic column, and takes each sample's level-sensor falling threshold, the fixed delay of sensor, one-shot and refill, and the period recomputed at the mean discharge slope, so that the selected cell's own current does not count. With the monitor behind its switch and the sensor's NAND balanced (before the sense amplifier was isolated in writes, which does not act in test mode), the falling threshold has a sigma of 3.19 mV (budget 8 mV), the fixed delay 27.3 ps, and the period 0.79 % over both halves (0.85 % for cells holding 0, 0.75 % for cells holding 1; budget 1 %). The largest offset is -1.81 % (seed 121, a cell holding 0). 60 runs, 2437 s of CPU. The per-column offsets are in model/column_offsets.csv (generated by scripts/spread.py), where the logic bench will take them.
 
 Long records
    ``make records`` runs the model (model/records.sv, Verilator, ``scripts/records.py``) over 100,000 arrays at each corner, with the parameters that the model bench fits there (model/params, ``make model-inputs``) and seeds 4101 to 4105. Each array draws a threshold shift for each of its 512 cell halves, with the sigma that gives the model the healthy frequency spread of the separation run at that corner (15.5 to 16.2 mV, model/mismatch.csv), and a period offset for each column with the spread run's 0.81 %, plus the model's period jitter. One cell half of each array, at a random place, carries a further 100 mV. The sequencer's count is the model's, over a 4096-cycle window. With one LIMIT for the macro at each corner, LIMIT = floor(N_nom (1 - m)), N_nom the healthy count and m half the frequency drop of a 100 mV cell, so LIMIT sits midway between the healthy and the shifted count:
@@ -435,15 +448,15 @@ Planted faults
      - signoff/column.toml: lvs (bl and blb unmatched)
    * - level_sensor_trip_regular_vt
      - tests/faults/level_sensor_trip_regular_vt.patch draws the trip pMOS of both Schmitt triggers as regular-Vt pfet_01v8 in place of pfet_01v8_lvt, in the schematic and the layout script alike. It moves the model's sensor threshold v_low and with it the period: on the fault copy the model bench at ff_hot gives v_low 1.016 V against 1.433 V and a column period of 16.46 ns against 10.01 ns, with the model still within 2.6 % of the column.
-     - signoff/colwear.toml: monitor_period turns from met to failed at ss_cold (26.2 ns against at most 16)
+     - signoff/colwear.toml: monitor_period turns from met to failed at ss_cold (23.25 ns against at most 16, sensitivity bench with 140 ns windows on the faulted copy, run alone; in the clean-clone run the 82 ns windows gave no value and the fault was not counted as caught)
    * - limit_at_count_flagged
      - tests/faults/limit_at_count_flagged.patch makes the sequencer flag a word whose count equals LIMIT (``<=`` in place of ``<``)
-     - signoff/colwear.toml: logic_bench turns from met to failed (6 failures: LIMIT at the lowest count flags a word)
+     - signoff/colwear.toml: logic_bench turns from met to failed (2 failures in the clean-clone run)
 
 CPU time
 --------
 
-Seconds of one run, from the clean-clone ``.ci/run`` with three simulations at once on an 8-core machine (each ngspice run is single-threaded, so a run's wall time is its CPU time; the flow and the Verilator build use two threads, and their CPU time is given). The whole ``.ci/run`` took 43.1 minutes of wall time and 122.6 minutes of CPU (user and system, every configuration and planted fault included), within the 150 simulation-minutes. A repeat on the commit that recorded these results gave the same figures in 43.5 minutes of wall time and 124.3 minutes of CPU. A macro run with the extracted column needs about 6.4 GB, which sets the limit of three at once.
+Seconds of one run, from the clean-clone ``.ci/run`` of the commit that isolated the sense amplifier in writes, with three simulations at once on an 8-core machine (each ngspice run is single-threaded, so a run's wall time, taken from its run folder, is its CPU time; the flow and the Verilator build use two threads). The whole ``.ci/run`` took 45.1 minutes of wall time and 125.8 minutes of CPU (user 7416.6 s and system 134.1 s, every configuration and planted fault included, from ``/usr/bin/time``), within the 150 simulation-minutes. The sensitivity bench was lengthened after this run, which adds about 15 s to each of its runs. A macro run with the extracted column peaks at 5.4 GB (monitor_macro, power and function at tt, and the whole ``.ci/run``), against 9.4 GB before the parallel fingers were merged, so three at once fit the 24 GiB machine.
 
 .. list-table::
    :header-rows: 1
@@ -454,63 +467,63 @@ Seconds of one run, from the clean-clone ``.ci/run`` with three simulations at o
      - Minutes in all
    * - function
      - 5
-     - 521 to 595
-     - 46.0
-   * - separation
-     - 50 (10 samples at 5 corners)
-     - 21 to 31
-     - 21.1
+     - 338 to 488
+     - 32.5
    * - monitor_macro
      - 3
-     - 282 to 305
-     - 14.7
+     - 494 to 566
+     - 26.9
+   * - separation
+     - 50 (10 samples at 5 corners)
+     - 23 to 41
+     - 24.8
    * - wakeup
      - 1
-     - 505
-     - 8.4
+     - 498
+     - 8.3
+   * - read
+     - 8 (5 in colwear.toml, 3 in column.toml)
+     - 46 to 67
+     - 7.3
    * - power
      - 1
-     - 386
-     - 6.4
-   * - read
-     - 5
-     - 51 to 72
-     - 4.9
+     - 416
+     - 6.9
    * - model
      - 5
-     - 41 to 59
-     - 4.1
+     - 40 to 49
+     - 3.9
    * - startup
      - 5
-     - 23 to 29
-     - 2.3
+     - 30 to 42
+     - 3.0
    * - flow
      - 1
-     - 133 of CPU (107 of wall time)
-     - 2.2
+     - 123 of wall time
+     - 2.1
    * - sensitivity
      - 5
-     - 20 to 25
-     - 1.9
-   * - snm
-     - 300
-     - under 1
-     - 1.2
+     - 19 to 22
+     - 1.7
    * - leakage
      - 1
-     - 61
-     - 1.0
+     - 56
+     - 0.9
+   * - snm
+     - 150
+     - under 1
+     - 0.7
    * - logic
      - 1
-     - 40 of wall time (Verilator build on two threads, then one)
+     - 42 of wall time
      - 0.7
-   * - planted faults of colwear.toml (startup at 5 corners; netlists, layout and sensitivity at ss_cold; logic)
+   * - planted faults of colwear.toml (startup at 5 corners, sensitivity at ss_cold, logic)
      - 3
-     - 138, 27 and 48 of wall time
-     - 3.5
-   * - signoff/column.toml (DRC, LVS, extraction, read at 3 corners, layout fault)
-     -
-     -
-     - 3.2
+     - 160 in all
+     - 2.7
+   * - signoff/column.toml apart from read (DRC, LVS, extraction, layout fault)
+     - 
+     - 12 in all
+     - 0.2
 
-The rest (netlists, the layout, 204 tests) took under 2 minutes.
+The rest (netlists, the layout and its extraction, 244 tests) took under 2 minutes.

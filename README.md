@@ -25,30 +25,31 @@ The column is drawn by a Magic script (`layout/column.tcl`, `make layout`): 16 b
 
 ## Results
 
-From the clean-clone `.ci/run` of the commit that added the model, the sequencer and its flow: `signoff run signoff/column.toml` ends SIGNOFF PASS and `signoff run signoff/colwear.toml` ends SIGNOFF OPEN, with active_power the only open row. Every bench that holds a column runs the extracted column (Magic, capacitance only); the bitcell of the snm bench, the level sensor of the model bench, the decoder, control and always-on block are simulated from their netlists (xschem leaf cells with junction areas, SPICE above them). ngspice 45. Limits are the specification's, except monitor_macro and monitor_period, which are this project's own rows.
+From the clean-clone `.ci/run` of the commit that isolated the sense amplifier in writes (45.1 minutes of wall time, 125.8 CPU minutes, three simulations at once on an 8-core machine): `signoff run signoff/column.toml` ends SIGNOFF PASS. `signoff run signoff/colwear.toml` gave every locked row met, with side_offset, a row of this project, at 2.18 % at ff_hot against 1 %, and the planted regular-Vt trip fault not caught because the sensitivity bench was too short for its slow loop. The bench was lengthened and the fault check rerun alone, and side_offset at ff_hot is listed in signoff/pending. Every bench that holds a column runs the extracted column (Magic, capacitance only, parallel fingers merged); the bitcell of the snm bench, the level sensor of the model bench, the decoder, control and always-on block are simulated from their netlists (xschem leaf cells with junction areas, SPICE above them). ngspice 45. Limits are the specification's, except monitor_macro, side_offset and monitor_period, which are this project's own rows.
 
 | Row (limit) | Worst figure | Where | Circuit | Status |
 |---|---|---|---|---|
 | function_tt, failures (0) | 0 wrong bits, 0 silent columns | tt | extracted column | met |
-| function, failures (0) | 0 (fewest sensor edges in a window: 5) | all five corners | extracted column | met |
-| read_access, CLK to Q (at most 5 ns) | 3.28 ns | ss_cold | extracted column | met, in both configurations |
+| function, failures (0) | 0 (fewest sensor edges in a window: 4) | all five corners | extracted column | met |
+| read_access, CLK to Q (at most 5 ns) | 2.81 ns | ss_cold | extracted column | met, in both configurations |
 | read_snm, mean minus 3 sigma at 1.62 V (at least 60 mV) | 323.9 mV | sf_hot, 30 samples | schematic bitcell | met |
-| monitor_sensitivity, drop for 50 mV (at least 3 %) | 5.04 % | ff_hot | extracted column | met |
-| separation (at least 3 sigma) | 4.66 sigma | tt, least of 10 samples a corner | extracted column | met |
-| monitor_macro, drop for 50 mV in the macro (at least 3 %) | 5.31 % | ff_hot (tt 5.50, ss_cold 7.74) | extracted column | met |
-| monitor_period, one column (at most 16 ns) | 14.73 ns | ss_cold | extracted column | met |
-| wakeup, EN to first correct read (at most 50 ns) | 38.28 ns | ss_cold, worst CLK phase | extracted column | met, every word read back |
+| monitor_sensitivity, drop for 50 mV, worse side (at least 3 %) | 5.25 % | ff_hot | extracted column | met |
+| separation, both sides (at least 3 sigma) | 4.27 sigma | tt, least of 10 samples a corner | extracted column | met |
+| monitor_macro, drop for 50 mV in the macro (at least 3 %) | 5.03 % | ff_hot (tt 6.50, ss_cold 8.10) | extracted column | met |
+| side_offset, BL against BLB in the macro (at most 1 %) | 2.18 % | ff_hot (tt 0.10, ss_cold 0.16) | extracted column | not met, listed in signoff/pending |
+| monitor_period, one column (at most 16 ns) | 13.44 ns | ss_cold | extracted column | met |
+| wakeup, EN to first correct read (at most 50 ns) | 37.97 ns | ss_cold, worst CLK phase | extracted column | met, every word read back |
 | pd_leakage (at most 40 uA) | 1.21 uA | ff_hot | extracted column | met |
-| active_power at 50 MHz (at most 0.5 mW) | 0.714 mW | tt | extracted column | not met after three recorded attempts, listed in signoff/pending |
-| monitor_startup (at most 50 ns) | 18.0 ns | sf_hot, three entry states | extracted column | met |
-| model_agreement, model against column at a 50 mV shift (at most 5 %) | 0.47 % | ff_hot (0.10 to 0.47 over the corners) | model against extracted column | met |
+| active_power at 50 MHz (at most 0.5 mW) | 0.460 mW | tt, bypass off | extracted column | met |
+| monitor_startup (at most 50 ns) | 17.0 ns | sf_hot, three entry states | extracted column | met |
+| model_agreement, model against column at a 50 mV shift (at most 5 %) | 3.48 % | ss_cold (0.38 to 3.48 over the corners) | model against extracted column | met |
 | logic_bench, failures (0) | 0 | one run | model around the sequencer RTL | met |
 | logic_reset, unknown outputs in Icarus (0) | 0 | one run | sequencer RTL | met |
 | flow_routing, violations (0) | 0 | sky130hd | routed sequencer | met |
 | flow_setup, worst slack at slow and fast, 5 % derate (at least 0) | 10.64 ns | slow | routed sequencer | met |
 | flow_hold, worst slack at slow and fast, 5 % derate (at least 0) | 0.130 ns | slow (RST_N removal) | routed sequencer | met |
 
-In the macro one enabled column runs at 13.44 ns at tt and dips VDDP by 38 mV. The read bench gives a word-line 50 % time of 1.40 ns and a split of 347 mV at SAE at ss_cold. The four planted faults are caught: the keeper gate on MENB by monitor_startup, a regular-Vt trip pMOS in the level sensor by monitor_period (26.2 ns at ss_cold), a sequencer that flags a count equal to LIMIT by logic_bench, and a missing bitline via by LVS. The whole `.ci/run` took 122.6 CPU minutes (43.1 minutes of wall time, three simulations at once). The long records (`make records`, model, 100,000 arrays a corner) miss a 100 mV cell 0.16 to 0.35 % of the time and flag 3.0 to 4.0 % of healthy words at the midpoint LIMIT. Crossing runs, the wake-up phase sweep, the spread between columns and the records are in [doc/verification.rst](doc/verification.rst).
+In the macro one enabled column runs at 11.55 ns at tt and dips VDDP by 45 mV. The loop of the extracted column runs at 11.20 ns at tt against 9.78 ns on the schematic, 14.6 % slower, where 10 % is the aim (signoff/pending). A bitline measures 20.8 fF on the schematic and 50 to 56 fF drawn (`make bitline-cap`). The planted faults are caught: the keeper gate on MENB by monitor_startup, a sequencer that flags a count equal to LIMIT by logic_bench, a missing bitline via by LVS, and a regular-Vt trip pMOS in the level sensor by monitor_period once the sensitivity bench was lengthened (run alone, see doc/verification.rst). Crossing runs, the wake-up phase sweep and the long records were not rerun on the final drawing (signoff/pending), and doc/verification.rst gives their figures from the earlier column.
 
 Open items are listed in [signoff/pending](signoff/pending), which CI prints.
 
@@ -61,6 +62,8 @@ Set up (tools are those of the image: ngspice, xschem, Magic, Netgen, KLayout, s
 Run the tests and the whole sign-off, as CI does:
 
     make check
+
+`make check` and `make test` install pytest and numpy into a virtual environment under build/venv, since a distribution Python refuses pip. `make check` runs the tests and the benches' scripts with that environment first on PATH.
 
 `signoff` is a required tool. It runs every bench of each configuration in `signoff/` (colwear.toml for the macro, column.toml for the drawn column) at its corners and compares each figure with the locked limits. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
