@@ -195,6 +195,9 @@ Wire-load capacitors refused by LVS
 Two-sided sensitivity bench too short for the planted fault
    Once the sensitivity bench timed a cell on each side, each side had 82 ns of the run. With the planted regular-Vt trip pMOS the loop at ss_cold runs at about 23 ns, so the BL side's fourth sensor edge fell in the BLB side's window and the BLB side's never came, and the bench stopped on a failed measure instead of failing monitor_period. Each side now has 140 ns, which gives the faulted loop 23.25 ns against the 16 ns limit and leaves the normal figures unchanged (13.44 ns and 7.48 % at ss_cold).
 
+Clock stopped before monitor_macro's reads
+   When monitor_macro's windows were lengthened to time three periods a side, the clock of the bench still stopped after edge 12, and the words read back after the windows came out as 16 wrong bits (ss_cold, extracted column). The clock now runs to the last read, and a test of the generator checks that an edge starts every read.
+
 Model and self-test
 -------------------
 

@@ -40,7 +40,7 @@ Benches
    * - monitor_macro
      - macro
      - ``drop_pct``
-     - Starts powered down with the monitor capacitors at 0 V and enters test mode with MCAP on the first CLK edge after READY, with only column 5 enabled, on word 3, whose cell in column 5 discharges BLB. After one precharge cycle it enters test mode again on word 2, which discharges BL. Each window is timed over three sensor periods from the second sensor rise, and both words are read back. A second transient repeats the first window with the conducting access device of word 3 50 mV higher. Prints ``drop_pct``, ``side_offset_pct`` (the absolute offset between the two sides' periods), each side's period, ``vddp_droop_mv``, ``supply_ohms`` and ``wrong_bits``. Two rows of this project in signoff/colwear.toml: drop_pct at least 3 % and side_offset_pct at most 1 %, at tt, ss_cold and ff_hot.
+     - Starts powered down with the monitor capacitors at 0 V and enters test mode with MCAP on the first CLK edge after READY, with only column 5 enabled, on word 3, whose cell in column 5 discharges BLB. After one precharge cycle it enters test mode again on word 2, which discharges BL. Each window is timed over three sensor periods from the second sensor rise, and both words are read back. A second transient repeats both windows with the conducting access devices of words 3 and 2 50 mV higher. Prints ``drop_pct`` (the smaller drop of the two sides, each also printed), ``side_offset_pct`` (the absolute offset between the two sides' periods), each side's period, ``vddp_droop_mv``, ``supply_ohms`` and ``wrong_bits``. Two rows of this project in signoff/colwear.toml: drop_pct at least 3 % and side_offset_pct at most 1 %, at tt, ss_cold and ff_hot.
    * - wakeup
      - macro
      - ``wakeup_ns``
@@ -456,7 +456,7 @@ Planted faults
 CPU time
 --------
 
-Seconds of one run, from the clean-clone ``.ci/run`` of the commit that isolated the sense amplifier in writes, with three simulations at once on an 8-core machine (each ngspice run is single-threaded, so a run's wall time, taken from its run folder, is its CPU time; the flow and the Verilator build use two threads). The whole ``.ci/run`` took 45.1 minutes of wall time and 125.8 minutes of CPU (user 7416.6 s and system 134.1 s, every configuration and planted fault included, from ``/usr/bin/time``), within the 150 simulation-minutes. The sensitivity bench was lengthened after this run, which adds about 15 s to each of its runs. A macro run with the extracted column peaks at 5.4 GB (monitor_macro, power and function at tt, and the whole ``.ci/run``), against 9.4 GB before the parallel fingers were merged, so three at once fit the 24 GiB machine.
+Seconds of one run, from the clean-clone ``.ci/run`` of the commit that isolated the sense amplifier in writes, with three simulations at once on an 8-core machine (each ngspice run is single-threaded, so a run's wall time, taken from its run folder, is its CPU time; the flow and the Verilator build use two threads). The whole ``.ci/run`` took 45.1 minutes of wall time and 125.8 minutes of CPU (user 7416.6 s and system 134.1 s, every configuration and planted fault included, from ``/usr/bin/time``), within the 150 simulation-minutes. After this run the sensitivity bench was lengthened, which adds about 15 s to each of its runs, and monitor_macro's shifted transient was extended to time both sides, from 150 to 290 ns, which adds about two minutes to each of its runs; the whole is then about 133 CPU minutes. A macro run with the extracted column peaks at 5.4 GB (monitor_macro, power and function at tt, and the whole ``.ci/run``), against 9.4 GB before the parallel fingers were merged, so three at once fit the 24 GiB machine.
 
 .. list-table::
    :header-rows: 1

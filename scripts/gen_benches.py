@@ -402,8 +402,8 @@ def monitor_macro_bench(cells):
     """One enabled column in test mode through the real header, first on a word that the macro enters on
     the first CLK edge after READY with the monitor capacitors at 0 V, then, after one precharge cycle, on a
     neighbouring word whose cell in that column holds the other value, so one window discharges BL and the
-    other BLB. Both cells are timed as drawn, which gives the offset between the sides, and the first again
-    with its conducting access device 50 mV higher, which gives the drop."""
+    other BLB. Both cells are timed as drawn, which gives the offset between the sides, and again with their
+    conducting access devices 50 mV higher, which gives the drop of each side; the smaller is drop_pct."""
     words = [pattern(word) for word in range(WORDS)]
     values = [(words[word] >> MONITOR_COLUMN) & 1 for word in MONITOR_WORDS]
     if sorted(values) != [0, 1]:
@@ -442,7 +442,9 @@ def monitor_macro_bench(cells):
     lines += ["", f".save v(vdd) v(xdut.vddp) i(vvdd) v({sensor}) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
               f".tran 0.2n {stop:g}n uic", ""]
     lines += [".control", "set num_threads=1", "let wrong = 0", "let droop_mv = 0", "", "* drawn", "run",
-              "let half = v(vdd)[0]/2", f"let old = {devices[0]}", 'set old = "$&old"']
+              "let half = v(vdd)[0]/2"]
+    for side, device in zip(sides, devices):
+        lines += [f"let {side}_old = {device}", f'set {side}_old = "$&{side}_old"']
     for side, (enter, _) in zip(sides, MONITOR_WINDOWS):
         lines += timed(side, enter, "drawn")
         lines += ["meas tran vddp_high max v(xdut.vddp) from=ta to=tb",
@@ -457,14 +459,18 @@ def monitor_macro_bench(cells):
               "let supply_ohms = (bl_ohms + blb_ohms)/2",
               'echo "vddp_droop_mv = $&droop_mv"', 'echo "supply_ohms = $&supply_ohms"']
 
-    # the shifted run ends with the first window, the words were read back in the drawn one
-    lines += ["", "* shifted", f"alter {devices[0]} = $old + 0.05", f"tran 0.2n {rise(MONITOR_WINDOWS[0][1]):g}n uic",
-              "let half = v(vdd)[0]/2"]
-    lines += timed(sides[0], MONITOR_WINDOWS[0][0], "shifted")
-    lines += ["", f"let drop_pct = 100*(1 - ${sides[0]}_period0/{sides[0]}_period)",
+    # the shifted run ends with the second window, the words were read back in the drawn one
+    lines += ["", "* shifted"] + [f"alter {device} = ${side}_old + 0.05" for side, device in zip(sides, devices)]
+    lines += [f"tran 0.2n {rise(last):g}n uic", "let half = v(vdd)[0]/2"]
+    for side, (enter, _) in zip(sides, MONITOR_WINDOWS):
+        lines += timed(side, enter, "shifted")
+    lines += ["", "let drop_bl_pct = 100*(1 - $bl_period0/bl_period)",
+              "let drop_blb_pct = 100*(1 - $blb_period0/blb_period)",
+              "let drop_pct = (drop_bl_pct lt drop_blb_pct) ? drop_bl_pct : drop_blb_pct",
               "let side_offset_pct = 200*abs($bl_period0 - $blb_period0)/($bl_period0 + $blb_period0)",
               "if wrong > 0", "  let drop_pct = -100", "  let side_offset_pct = 100", "end",
-              'echo "wrong_bits = $&wrong"', 'echo "drop_pct = $&drop_pct"',
+              'echo "wrong_bits = $&wrong"', 'echo "drop_bl_pct = $&drop_bl_pct"',
+              'echo "drop_blb_pct = $&drop_blb_pct"', 'echo "drop_pct = $&drop_pct"',
               'echo "side_offset_pct = $&side_offset_pct"', ".endc", ".end"]
     return lines
 

@@ -215,19 +215,19 @@ def test_function_reads_another_word_right_after_each_window():
     assert max(reads) < float(re.search(r"\.tran \S+ ([\d.]+)n",
                                          next(line for line in lines if line.startswith(".tran"))).group(1))
 
-def test_monitor_macro_shifts_the_conducting_device_of_the_first_cell():
+def test_monitor_macro_shifts_the_conducting_device_of_each_side():
     lines = gen_benches.monitor_macro_bench(CELLS)
-    shifted = []
+    shifted = {}
     for line in lines:
-        match = re.match(r"alter @m\.xdut\.xc(\d+)\.xr(\d+)\.(xm[12])\.\S+ = \$old \+ 0\.05$", line)
+        match = re.match(r"alter @m\.xdut\.xc(\d+)\.xr(\d+)\.(xm[12])\.\S+ = \$(\w+)_old \+ 0\.05$", line)
         if match:
             assert int(match.group(1)) == gen_benches.MONITOR_COLUMN
-            shifted.append((int(match.group(2)), match.group(3)))
-    word = gen_benches.MONITOR_WORDS[0]
-    value = (gen_benches.pattern(word) >> gen_benches.MONITOR_COLUMN) & 1
-    assert shifted == [(word, "xm1" if value == 0 else "xm2")]
-    sides = {(gen_benches.pattern(word) >> gen_benches.MONITOR_COLUMN) & 1 for word in gen_benches.MONITOR_WORDS}
-    assert sides == {0, 1}
+            shifted[int(match.group(2))] = (match.group(3), match.group(4))
+    assert sorted(shifted) == sorted(gen_benches.MONITOR_WORDS)
+    for word, (device, side) in shifted.items():
+        value = (gen_benches.pattern(word) >> gen_benches.MONITOR_COLUMN) & 1
+        assert (device, side) == (("xm1", "bl") if value == 0 else ("xm2", "blb"))
+    assert "let drop_pct = (drop_bl_pct lt drop_blb_pct) ? drop_bl_pct : drop_blb_pct" in lines
 
 
 def test_monitor_macro_windows_are_apart_and_each_is_timed():
@@ -239,8 +239,8 @@ def test_monitor_macro_windows_are_apart_and_each_is_timed():
     # one whole precharge cycle between the windows
     assert highs[1] - lows[0] >= gen_benches.PERIOD
     second = gen_benches.rise(gen_benches.MONITOR_WINDOWS[1][0])
-    assert sum(f"rise=2 from={second:g}n" in line for line in lines) == 1
-    assert sum(f"rise={2 + gen_benches.MONITOR_PERIODS} from={second:g}n" in line for line in lines) == 1
+    assert sum(f"rise=2 from={second:g}n" in line for line in lines) == 2
+    assert sum(f"rise={2 + gen_benches.MONITOR_PERIODS} from={second:g}n" in line for line in lines) == 2
     assert "echo \"side_offset_pct = $&side_offset_pct\"" in lines
 
 

@@ -35,7 +35,7 @@ From the clean-clone `.ci/run` of the commit that isolated the sense amplifier i
 | read_snm, mean minus 3 sigma at 1.62 V (at least 60 mV) | 323.9 mV | sf_hot, 30 samples | schematic bitcell | met |
 | monitor_sensitivity, drop for 50 mV, worse side (at least 3 %) | 5.25 % | ff_hot | extracted column | met |
 | separation, both sides (at least 3 sigma) | 4.27 sigma | tt, least of 10 samples a corner | extracted column | met |
-| monitor_macro, drop for 50 mV in the macro (at least 3 %) | 5.03 % | ff_hot (tt 6.50, ss_cold 8.10) | extracted column | met |
+| monitor_macro, drop for 50 mV in the macro, worse side (at least 3 %) | 5.03 % | ff_hot (tt 5.07, ss_cold 8.10; rerun alone once both sides were shifted) | extracted column | met |
 | side_offset, BL against BLB in the macro (at most 1 %) | 2.18 % | ff_hot (tt 0.10, ss_cold 0.16) | extracted column | not met, listed in signoff/pending |
 | monitor_period, one column (at most 16 ns) | 13.44 ns | ss_cold | extracted column | met |
 | wakeup, EN to first correct read (at most 50 ns) | 37.97 ns | ss_cold, worst CLK phase | extracted column | met, every word read back |
