@@ -140,7 +140,7 @@ From the clean-clone ``.ci/run`` of the commit that isolated the sense amplifier
      - 8.83, 8.64
      - 
      - 
-   * - monitor_macro: drop for 50 mV, side offset
+   * - monitor_macro: drop for 50 mV (BLB side in this run), side offset
      - 6.50 %, 0.10 %
      - 8.11 %, 0.16 %
      - 5.03 %, 2.18 %
@@ -168,7 +168,7 @@ From the clean-clone ``.ci/run`` of the commit that isolated the sense amplifier
 
 read_snm is 323.9 mV at sf_hot (mean minus 3 sigma of 30 samples, schematic bitcell), wakeup 37.97 ns at ss_cold with every word read back, pd_leakage 1.21 uA at ff_hot, and active_power 0.460 mW at tt with bypass off. monitor_period is 13.44 ns at ss_cold (at most 16). The logic bench ran with 0 failures and the reset test with 0 unknown outputs. The flow routed the sequencer with 0 violations, and the worst slacks with a 5 % derate are 10.64 ns setup and 0.130 ns hold at the slow corner.
 
-monitor_macro times three sensor periods a side. At ff_hot the BLB window runs at 8.83 ns and the BL window at 8.64 ns, 2.18 % apart, while the column bench on a 2 ohm supply gives the two sides within 0.07 % at ff_hot. The slower side is the first window, entered on the first edge after READY with the monitor capacitors filling from 0 V, and the windows also come at different times against CLK and VDDP, which droops by 63 mV at ff_hot. The cause of the offset is not found yet (signoff/pending).
+In this run monitor_macro shifted only the BLB side's cell. It now shifts both and reports the smaller drop; rerun alone at the three corners it gives 5.07 % at tt (BL 5.07, BLB 6.50), 8.10 % at ss_cold (8.12, 8.10) and 5.03 % at ff_hot (6.80, 5.03), with the drawn periods unchanged. monitor_macro times three sensor periods a side. At ff_hot the BLB window runs at 8.83 ns and the BL window at 8.64 ns, 2.18 % apart, while the column bench on a 2 ohm supply gives the two sides within 0.07 % at ff_hot. The slower side is the first window, entered on the first edge after READY with the monitor capacitors filling from 0 V, and the windows also come at different times against CLK and VDDP, which droops by 63 mV at ff_hot. The cause of the offset is not found yet (signoff/pending).
 
 Block benches
 -------------
