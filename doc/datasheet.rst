@@ -20,15 +20,15 @@ Ports
    * - EN
      - in
      - 1
-     - High powers the periphery. Low is power-down, in which the array keeps its data.
+     - High powers the periphery. Low is power-down, in which the array keeps its data. While EN is low, every other input must be held low. An input held high feeds VDDP through the input stages, and the power-down current then exceeds the 40 uA limit at ff_hot.
    * - READY
      - out
      - 1
-     - Rises a fixed delay after EN, once VDDP and the bitlines have settled. Falls at once with EN.
+     - Rises a fixed delay after EN. At fast, cold corners VDDP can still be below its final level when READY rises. Falls at once with EN.
    * - CLK
      - in
      - 1
-     - Inputs are registered on the rising edge. An access runs in the high phase.
+     - Inputs are registered on the rising edge. An access runs in the high phase. Every input must stay steady after the rising edge. D is registered through a gated clock and needs the longest hold, longer than the clock-to-output delay of a sky130_fd_sc_hd flip-flop at the slow and fast corners, so a host must delay D that it launches on the same edge.
    * - A
      - in
      - 4
@@ -197,7 +197,7 @@ Figures are from the clean-clone sign-off run of ``signoff/colwear.toml`` (the c
      - 0.77
      - 1.10
      - 1.16
-   * - Bitline split at SAE, smaller of the two reads (mV)
+   * - Bitline split at SAE, smaller of the two reads, read bench with 15 columns as capacitance (mV)
      - 272
      - 350
      - 218
@@ -209,8 +209,8 @@ Figures are from the clean-clone sign-off run of ``signoff/colwear.toml`` (the c
      - 8.83
      -
      -
-   * - Frequency drop for a 50 mV access shift, in the macro (%)
-     - 6.50
+   * - Frequency drop for a 50 mV access shift in the macro, worse side (%, monitor_macro rerun alone with both sides shifted)
+     - 5.07
      - 8.10
      - 5.03
      -
@@ -252,7 +252,9 @@ Figures are from the clean-clone sign-off run of ``signoff/colwear.toml`` (the c
      - 17.0
      - 13.3
 
-Wake-up from EN to the first correct read is 37.97 ns at ss_cold with the worst CLK phase. READY follows EN by 15.8 ns at ss_cold and 11.1 ns at tt (block bench aon_tb, schematic). Power-down current is 1.21 uA at ff_hot. Active power at 50 MHz with alternating reads and writes is 0.460 mW at tt (power bench, bypass off), within the 0.5 mW limit. In test mode one enabled column dips VDDP by 45 mV at tt. The monitor period of one column ranges from 8.69 ns (ff_hot) to 15.17 ns (sf_hot) on the column bench with the extracted column, and MON is the period divided by 16. The period budget of 16 ns holds at ss_cold (13.44 ns). These figures are from the clean-clone run of the commit that isolated the sense amplifier in writes.
+With every column in transistors the word line rises more slowly and a read of 0 has a markedly smaller split.
+
+Wake-up from EN to the first correct read is 37.97 ns at ss_cold with the worst CLK phase. READY follows EN by 15.8 ns at ss_cold and 11.1 ns at tt (block bench aon_tb, schematic). Power-down current is 1.21 uA at ff_hot with every input low. Active power at 50 MHz with alternating reads and writes is 0.460 mW at tt (power bench, bypass off) for the power bench's data, in which the measured writes change 4 and 0 of the 16 cells of the word and the reads change 16 and 8 Q bits, within the 0.5 mW limit. Writes that flip every cell of the word, alternating with reads that change every Q bit, draw more than the 0.5 mW limit. In test mode one enabled column dips VDDP by 45 mV at tt. The monitor period of one column ranges from 8.69 ns (ff_hot) to 15.17 ns (sf_hot) on the column bench with the extracted column, and MON is the period divided by 16. The period budget of 16 ns holds at ss_cold (13.44 ns). These figures are from the clean-clone run of the commit that isolated the sense amplifier in writes.
 
 The sequencer, routed by the stock OpenROAD flow on sky130hd, has 542 cells after synthesis (4198 um2) and 5528 um2 of placed cells on a 93.6 x 93.6 um die. Its worst setup slack with a 5 % derate is 10.64 ns at the slow corner (ss, 100 C, 1.60 V) and its worst hold slack 0.130 ns, the removal of RST_N at the slow corner (flow bench).
 

@@ -52,7 +52,7 @@ Benches
    * - power
      - macro
      - ``active_power_mw``
-     - Starts powered down with the words preloaded and wakes with the clock running, then five writes and five reads alternate from the second edge with every data bit toggling. Mean VDD power from the eighth to the twelfth rising edge (two writes and two reads).
+     - Starts powered down with the words preloaded and wakes with the clock running, then five writes and five reads alternate from the second edge. Mean VDD power from the eighth to the twelfth rising edge: a write that changes 4 of the 16 cells of its word, a read that changes 16 Q bits, a write of the data that its word already holds, which changes no cell, and a read that changes 8 Q bits. D changes 16 and then 8 bits at the two writes.
    * - model
      - level sensor, drawn cell, column
      - ``error_pct``
@@ -104,7 +104,7 @@ From the clean-clone ``.ci/run`` of the commit that isolated the sense amplifier
      - 1.52
      - 2.26
      - 2.28
-   * - read: split at SAE, smaller of two reads (mV)
+   * - read: split at SAE, smaller of two reads, read bench with 15 columns as capacitance (mV)
      - 272
      - 350
      - 218

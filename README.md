@@ -39,8 +39,8 @@ From the clean-clone `.ci/run` of the commit that isolated the sense amplifier i
 | side_offset, BL against BLB in the macro (at most 1 %) | 2.18 % | ff_hot (tt 0.10, ss_cold 0.16) | extracted column | not met, listed in signoff/pending |
 | monitor_period, one column (at most 16 ns) | 13.44 ns | ss_cold | extracted column | met |
 | wakeup, EN to first correct read (at most 50 ns) | 37.97 ns | ss_cold, worst CLK phase | extracted column | met, every word read back |
-| pd_leakage (at most 40 uA) | 1.21 uA | ff_hot | extracted column | met |
-| active_power at 50 MHz (at most 0.5 mW) | 0.460 mW | tt, bypass off | extracted column | met |
+| pd_leakage (at most 40 uA) | 1.21 uA | ff_hot, with every input low | extracted column | met |
+| active_power at 50 MHz (at most 0.5 mW) | 0.460 mW | tt, bypass off, power bench data (see the datasheet) | extracted column | met |
 | monitor_startup (at most 50 ns) | 17.0 ns | sf_hot, three entry states | extracted column | met |
 | model_agreement, model against column at a 50 mV shift (at most 5 %) | 3.48 % | ss_cold (0.38 to 3.48 over the corners) | model against extracted column | met |
 | logic_bench, failures (0) | 0 | one run | model around the sequencer RTL | met |
